@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of arlo-cells ("arlo-cells architecture") was examined once before any design work for faults of ordinary operation, of limits and mode changes, and of budgets, which gave DR1 to DR10. DR11 was found afterwards by a feasibility simulation of the revised plan, DR12 to DR16 were found when the changed ring was examined once more, and the second review added R2-1 to R2-4 from a reading of the plan and the specification, with nothing simulated. Each finding is tracked below by the test, bench, fault or run that covers it and by whether that test exists in the project.
+
+The generator core is in place: the device, guard and mirror generators with their refusal tcltests, the guard ring check (``make check-guards``) with the guard_ring_removed and guard_ring_opened faults, and ``[[rebuilt]]`` comparing the committed views in ``xschem/`` with those built in ``build/xschem/``. Nothing of clock4m is built yet, so its sizing script, reference, ring, benches, faults, ``make drift-rtc``, ``make mc200`` and crossings do not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+     - status
+   * - DR1
+     - high
+     - ngspice drops the temperature coefficients of the kit's behavioural res_xhigh_po, and the kit states tc1 as -2.47e-3 in the combined library and -1.47e-3 in the libs.ref card. With the PTDC at x = 0.55 of I_REF the box drift was 13 to 505 ppm/C on the kit's models and 1440 to 3737 ppm/C with the coefficients restored.
+     - The drift row must pass in both views, ``signoff`` on the kit's models and ``make drift-rtc`` with the combined library's coefficients read from the kit file. x is capped near 0.15, the NTDC carries the supply coefficient, and the sizing script prints both views beside the libs.ref figure.
+     - A tcltest of the resistor substitution that expects R(-25)/R(25) = 1.130 and R(100)/R(25) = 0.830 within 0.2 % and fails on 1.083 and 0.908. The gap between the views at tt is covered by the DR12 run, which replaces the x-based figure.
+     - not written yet
+   * - DR2
+     - high
+     - At ss, -25 C, 1.08 V with the constant-gm branch at zero, the ring ran on I_C2 alone at 1 to 2.3 MHz with a 50 % duty cycle. A settled figure judged on duty alone read 1.
+     - A sample counts as settled only when its last eight output cycles lie within 3 % of its own steady frequency, taken from a second run, and its duty cycle is 45 to 55 %. A fault removes the start-up device.
+     - ``[[fault]] startup_device_removed`` must fail spec:startup.
+     - not written yet
+   * - DR3
+     - medium
+     - With one ring stage shorted every frequency is 0, and the drift reduction divided 0 by 0. The planted fault then ended in a Tcl domain error and counted as a crash instead of a catch.
+     - A bench prints definite failing figures for a stopped ring (frequency 0, drift 1e6 ppm/C, duty 0, settled 0). Missing or garbled input is still an error.
+     - tcltests of the reducers with an all-zero sweep, with only the 27 C frequency at 0 and with a garbled line, and ``[[fault]] ring_stage_shorted`` caught on spec:frequency.
+     - not written yet
+   * - DR4
+     - medium
+     - The triode-W fault can only be caught where the clean copy passes drift, and doubling the smaller triode branch moved ss drift only to about +953 ppm/C.
+     - The fault doubles the triode device whose width sets I_C2 and must move drift past the limit at some corner in both views, so it is also a command fault on ``make drift-rtc``. A fault that is not caught stays listed as a miss, and the design is not weakened to catch it.
+     - ``signoff run`` with ``[[fault]] triode_width_doubled`` failing spec:drift and ``make drift-rtc``.
+     - not written yet
+   * - DR5
+     - medium
+     - The generators could not draw the planned mirrors. The PTDC needs a 1:4 nfet pair with split sources, the summing mirror then needed seven nfet and six pfet entries that cannot share a centroid at one unit each, and the masters drew 11.4 uA instead of 8.
+     - The mirror generator takes a source net and a unit count for each entry, and refuses one unit per entry where common centroid needs an even count and any finger W under 0.42 um. The current-fed ring (DR11) removed the seven- and six-entry mirrors, and the generator keeps the capability.
+     - Gallery cells of a split-source 1:4 mirror and a 7-entry mirror of 2 units, which must pass DRC and LVS, and a tcltest of the refusals. ``[[fault]] mirror_ratio_trimmed`` (summing mirror output trimmed by 20 %) must fail spec:frequency.
+     - exists for the gallery cells and the refusal tcltests, not written yet for mirror_ratio_trimmed
+   * - DR6
+     - medium
+     - ``[[rebuilt]]`` compared a file with itself, because the view writer wrote into the committed ``xschem/`` folder.
+     - Views are written under ``build/xschem/``, and each committed view in ``xschem/`` is compared with the one just built.
+     - The ``[[rebuilt]]`` items of each ``signoff run``, naming both paths.
+     - exists for the cells of the device, guard and mirror generators, not written yet for the other generators and for clock4m
+   * - DR7
+     - medium
+     - The PTDC has only about 63 mV across R, so its offset alone gave 2.6 to 8.4 % sigma of frequency at x = 0.5, and the masters added about 5 %. These terms are common to all stages and do not average over the five ring copies.
+     - The sizing script computes the sigma of frequency term by term against a budget of 3 % at tt, and the area is rechecked for the larger devices. R2-1 tightens this budget.
+     - ``make mc200`` and the 40 samples at tt, with sigma over mean of frequency within a factor of 2 of the sizing figure.
+     - not written yet
+   * - DR8
+     - medium
+     - The planned passive crossings were the harmless pairings. ss with low resistance raises x and moved ss drift to about +995 ppm/C, and ff with high resistance gave about -956 ppm/C.
+     - The crossings include ss and ff with both resistor corners, and the sizing script prints them.
+     - The temperature bench at ss with res low and at ff with res high, recorded in doc/.
+     - not written yet
+   * - DR9
+     - medium
+     - The locked rows, the project's own drift check and the faults need about 340 transient runs rather than 100, and a 200-sample datasheet over every condition would take 21,000 runs.
+     - The plan carries a run table, each extracted run must take 5 s or less, and the datasheet takes its 200 samples at tt and 27 C only.
+     - A timed ``signoff run`` on two cores, recorded in doc/.
+     - not written yet
+   * - DR10
+     - low
+     - The jitter stretch limit was 100 ps in the plan's table and 250 ps in the locked limits.
+     - The limit is 100 ps in both.
+     - ``signoff validate`` and the lock check on the locked limits file.
+     - exists
+   * - DR11
+     - high
+     - A ring starved per stage ("Improvement of the Oscillation Frequency Characteristic of Conventional Voltage Controlled Ring Oscillator", sections II and III) moved by -6 %/V (ss, -25 C) to -86 %/V (ff, 100 C) at a constant 5.7 uA. The best reference of constant-gm and triode branches reached 30.5 %/V and 1224 ppm/C at worst, so no reference current can cancel that spread.
+     - The ring is current-fed, with five inverters on a rail VR fed by one long pfet copy of I_REF, which gave +1.3 to +4.0 %/V at every corner and temperature. The divider is a static master-slave flip-flop, because a TSPC divider failed when hot.
+     - The supply bench at every corner and at -25, 27 and 100 C, first with an ideal feed and then with the real reference, recorded in doc/.
+     - not written yet
+   * - DR12
+     - high
+     - With the triode gates driven by a VGS of the constant-gm core, the NTDC goes as R^-0.7 to R^-1, so I_REF's sensitivity to the resistor is 0.9 to 1.15 and the views differ by 2100 to 3000 ppm/C at tt. The core's offset also reaches I_REF with a weight of 0.45 to 0.58.
+     - The gap is budgeted through s = -d ln I_REF / d ln R at about 0.2. The triode gates are biased from a node whose overdrive does not follow the core current, or the PTDC resistor includes a triode array.
+     - At tt and 27 C, s from scaling every res_xhigh_po by 0.83 and 1.13, and ``make drift-rtc`` minus the ``signoff`` drift equal to S s 2900 ppm/C within 20 %.
+     - not written yet
+   * - DR13
+     - medium
+     - The DR2 patch that cut I_C1 could not fail the startup bench, because both runs used the patched netlist and agreed within 3 %. A stuck core now leaves the ring unfed in any case.
+     - The I_C1 patch is dropped. The settled reduction is covered by unit tests, and startup_device_removed stays as the circuit case.
+     - tcltests in which last cycles at 0.969 and 1.031 of steady give 0, at 0.98 give 1, and duty of 44.9 and 55.1 % gives 0, in both orders of the two runs. ``signoff run`` with ``[[fault]] startup_device_removed``.
+     - not written yet
+   * - DR14
+     - medium
+     - With the ring's pfets in an n-well tied to VDD, their back bias moves VR by about 55 mV over 1.08 to 1.32 V at ss, -25 C. That gives about -35 %/V before the reference adds anything.
+     - The ring has its own n-well tied to VR, its schematic bulk is VR so that LVS holds the tie, and the guard ring check accepts VR for that well.
+     - The ideal-feed supply bench with the ring bulk at VR and at VDD, recorded in doc/.
+     - not written yet
+   * - DR15
+     - low
+     - An NTDC target of -1200 ppm/C left I_REF at -600 ppm/C and sf at +1222 ppm/C.
+     - With x = 0.15 the NTDC target is about -1940 ppm/C, and the sizing script prints the NTDC and I_REF coefficients at each corner.
+     - The output of the sizing script at each corner.
+     - not written yet
+   * - DR16
+     - low
+     - The steady run of the startup bench started from the operating point, which is the metastable point of an odd ring, so a good sample could read 0.
+     - The steady run is started by a current pulse of a few nanoseconds on one ring node.
+     - The start time of the steady run printed for all 40 samples, each under a stated bound.
+     - not written yet
+   * - R2-1
+     - high
+     - With no trim and a budgeted sigma of 3 % at tt, 27 C, the limits of 4 MHz ±5 % lie at 1.67 sigma, so 9.6 % of parts fall outside 3.8 to 4.2 MHz when centred and about 21 % at a nominal of 4.1 MHz. The frequency row takes one nominal sample and ``make mc200`` only reports its yield, so every row still passes. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because clock4m is not built.
+     - The clock4m description carries the rule that the sigma of frequency at tt, 27 C is budgeted at 1.6 % or less with the nominal centred, so that 3 sigma fits within 5 % (0.18 % outside). ``make mc200`` fails when the frequency yield at tt, 27 C is below the figure stated there.
+     - ``make mc200`` failing below the stated frequency yield at tt, 27 C, and the sigma budget of the sizing script.
+     - not written yet
+   * - R2-2
+     - medium
+     - If part of I_REF does not depend on the constant-gm core and the start-up fails, the ring runs on that part alone (say 2.5 MHz at 50 % duty). The steady run starts from an operating point and kicks only a ring node, and zero current is a valid operating point of the core, so it can also give 2.5 MHz and settled = 1, and a removed start-up device can pass the same way. This holds as a reading of the plan, whose steady run forces no core node, and a simulation to confirm it is not run yet because clock4m is not built.
+     - The startup bench description carries the rule that the steady run forces the core into its running state (initial conditions or a pulse on its gate nodes) and then releases it. The bench prints settled = 0 unless the core current is then near its designed value.
+     - The steady run of the startup bench with the core forced on and the core-current condition, and ``[[fault]] startup_device_removed`` failing spec:startup.
+     - not written yet
+   * - R2-3
+     - high
+     - The core current rises 2.6 times with the resistor coefficients and 1.4 times without while R falls 1.36 times, so the core follows R^-2.0 and the PTDC alone at x = 0.15 gives s = 0.30, a gap of about 740 ppm/C whose half plus the ±700 ppm/C corner spread exceeds 1000. One weak-inversion VGS puts the triode device itself below threshold (again R^-2), and two stacked ones with 0.4 V of overdrive move the gate about 67 mV per unit of ln I, so the NTDC goes as R^-0.35 and s is about 0.60, a gap near 1480 ppm/C. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because the reference is not built.
+     - The clock4m description carries the rule that the PTDC resistor is a res_xhigh_po in series with a triode array, and that s is budgeted as the sum of the PTDC and NTDC terms. The poly share that gives s = 0.2 is fixed before layout starts.
+     - The s figure of the sizing script at tt with every res_xhigh_po scaled by 0.83 and 1.13, and the gap of ``make drift-rtc`` against the ``signoff`` drift.
+     - not written yet
+   * - R2-4
+     - medium
+     - The compensation names sf with low resistance and fs with high resistance as adverse, but the crossings run only ss and ff and the locked corners set no resistor corner. At sf with R 15 % low, I_C1 rises 1.38 times and x goes from 0.15 to 0.196, which raises the coefficient of I_REF by about 220 ppm/C and that of frequency by about 185, so the expected 950 ppm/C (+700 and half the 500 ppm/C gap) becomes about 1137 ppm/C, a miss, while ss needs only 180 ppm/C more than tt and passes. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because clock4m is not built.
+     - The clock4m description carries the rule that the crossings include sf with low resistance and fs with high resistance. The temperature bench, which measures drift, runs every passive crossing in both resistor views instead of the shortest bench.
+     - The temperature bench at sf with res low and at fs with res high, in both resistor views.
+     - not written yet

@@ -1,0 +1,15 @@
+# arlo: layout generators for sky130 analog cells, run inside Magic
+
+namespace eval arlo {
+    variable root [file dirname [file normalize [info script]]]
+    variable builddir build
+}
+
+source [file join $arlo::root params.tcl]
+source [file join $arlo::root draw.tcl]
+source [file join $arlo::root guard.tcl]
+source [file join $arlo::root device.tcl]
+source [file join $arlo::root mirror.tcl]
+source [file join $arlo::root views.tcl]
+
+package provide arlo 0.1

@@ -1,0 +1,151 @@
+# one MOS as a row of fingers with shared diffusion, a gate strap and optional end dummies
+
+namespace eval arlo {
+    variable device_spec {
+        {device model -}
+        {w length -}
+        {l length -}
+        {fingers int 1}
+        {dummies bool 0}
+        {bulk net {}}
+    }
+}
+
+proc arlo::device_defaults {params} {
+    set params [check_params device $params $arlo::device_spec]
+    check_mos_size device [dict get $params w] [dict get $params l]
+    if {[dict get $params bulk] eq ""} {
+        dict set params bulk [expr {[type_letter [dict get $params device]] eq "n" ? "VSS" : "VDD"}]
+    }
+    return $params
+}
+
+proc arlo::device_name {params} {
+    return [device_cell_name [device_defaults $params]]
+}
+
+proc arlo::device_cell_name {params} {
+    set name [format "device_%s_w%sl%s_f%d" [type_letter [dict get $params device]] \
+        [tag [dict get $params w]] [tag [dict get $params l]] [dict get $params fingers]]
+    if {[dict get $params dummies]} {append name _d}
+    if {[dict get $params bulk] ni {VSS VDD}} {append name _b[dict get $params bulk]}
+    return $name
+}
+
+# nets of the diffusion columns and the role of each gate, left to right
+proc arlo::device_columns {params} {
+    set fingers [dict get $params fingers]
+    set columns {}
+    for {set c 0} {$c <= $fingers} {incr c} {
+        lappend columns [expr {$c % 2 ? "D" : "S"}]
+    }
+    set gates [lrepeat $fingers G]
+    if {[dict get $params dummies]} {
+        set columns [list [lindex $columns 0] {*}$columns [lindex $columns end]]
+        set gates [list dummy {*}$gates dummy]
+    }
+    return [list $columns $gates]
+}
+
+proc arlo::device {params} {
+    variable rule
+    set params [device_defaults $params]
+    set name [device_cell_name $params]
+    set type [type_letter [dict get $params device]]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set bulk [dict get $params bulk]
+    lassign [device_columns $params] columns gates
+    set ngates [llength $gates]
+
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set fet [expr {$type eq "n" ? "nmoslvt" : "pmoslvt"}]
+    set diffcut [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set pitch [expr {$l + $rule(cut) + 2 * $rule(cut_to_gate)}]
+    set edge [expr {$rule(diff_over_cut) + $rule(cut) + $rule(cut_to_gate)}]
+    set right [expr {2 * $edge + $ngates * $pitch - $pitch + $l}]
+
+    begin_cell $name
+
+    # diffusion and gates
+    rect $diff 0 0 $right $w
+    set bar0 [expr {$w + 340}]
+    set bar1 [expr {$bar0 + 330}]
+    set dummy_pc1 -300
+    set dummy_pc0 [expr {$dummy_pc1 - $rule(cut)}]
+    set first_gate {}
+    for {set k 0} {$k < $ngates} {incr k} {
+        set gx0 [expr {$edge + $k * $pitch}]
+        set gx1 [expr {$gx0 + $l}]
+        rect $fet $gx0 0 $gx1 $w
+        if {[lindex $gates $k] eq "G"} {
+            if {$first_gate eq ""} {set first_gate $gx0}
+            rect poly $gx0 -$rule(poly_over_gate) $gx1 0
+            rect poly $gx0 $w $gx1 $bar0
+        } else {
+            set centre [expr {($gx0 + $gx1) / 2 / 5 * 5}]
+            set px0 [expr {$centre - 85}]
+            set px1 [expr {$px0 + $rule(cut)}]
+            rect poly $gx0 $w $gx1 [expr {$w + $rule(poly_over_gate)}]
+            rect poly $gx0 [expr {$dummy_pc0 - $rule(poly_end_over_pc)}] $gx1 0
+            rect polycont $px0 $dummy_pc0 $px1 $dummy_pc1
+            lappend dummy_ties [list $px0 $px1]
+        }
+    }
+
+    # gate strap and its pad beyond the diffusion
+    set pad0 [expr {$right + $rule(pc_to_pdiff)}]
+    set pad1 [expr {$pad0 + $rule(cut)}]
+    rect poly $first_gate $bar0 [expr {$pad1 + $rule(poly_end_over_pc)}] $bar1
+    rect polycont $pad0 [expr {$bar0 + 80}] $pad1 [expr {$bar0 + 80 + $rule(cut)}]
+    rect locali [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+    rect viali $pad0 [expr {$bar0 + 80}] $pad1 [expr {$bar0 + 80 + $rule(mcon)}]
+    rect metal1 [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+    pin G metal1 [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+
+    # source and drain columns, each strapped to its bus
+    set sbus1 -330
+    set sbus0 -620
+    set dbus0 [expr {$w + 830}]
+    set dbus1 [expr {$dbus0 + 290}]
+    set cy0 $rule(diff_over_cut)
+    set cy1 [expr {$w - $rule(diff_over_cut)}]
+    set spans [dict create S {} D {}]
+    for {set c 0} {$c <= $ngates} {incr c} {
+        set cx0 [expr {$rule(diff_over_cut) + $c * $pitch}]
+        set cx1 [expr {$cx0 + $rule(cut)}]
+        contact_column $diffcut $cx0 $cy0 $cy1
+        set mx0 [expr {$cx0 - $rule(m1_over_mcon)}]
+        set mx1 [expr {$cx1 + $rule(m1_over_mcon)}]
+        set net [lindex $columns $c]
+        if {$net eq "S"} {
+            rect metal1 $mx0 $sbus0 $mx1 $w
+        } else {
+            rect metal1 $mx0 0 $mx1 $dbus1
+        }
+        dict lappend spans $net $mx0 $mx1
+    }
+    set s [lsort -integer [dict get $spans S]]
+    rect metal1 [lindex $s 0] $sbus0 [lindex $s end] $sbus1
+    pin S metal1 [lindex $s 0] $sbus0 [lindex $s end] $sbus1
+    set d [lsort -integer [dict get $spans D]]
+    rect metal1 [lindex $d 0] $dbus0 [lindex $d end] $dbus1
+    pin D metal1 [lindex $d 0] $dbus0 [lindex $d end] $dbus1
+
+    # guard ring; dummy gates reach it on li
+    set margin 300
+    set gx0 [expr {-$margin}]
+    set gy0 [expr {$sbus0 - $margin}]
+    set gx1 [expr {$pad1 + 80 + $margin}]
+    set gy1 [expr {$dbus1 + $margin}]
+    if {[info exists dummy_ties]} {
+        foreach tie $dummy_ties {
+            lassign $tie px0 px1
+            rect locali $px0 $gy0 $px1 [expr {$dummy_pc1 + $rule(li_over_cut)}]
+        }
+    }
+    paint_ring [expr {$type eq "n" ? "p" : "n"}] $gx0 $gy0 $gx1 $gy1 410 $bulk
+
+    end_cell $name
+    return $name
+}

@@ -1,0 +1,124 @@
+# painting in integer nanometres; Magic's internal unit is 5 nm in sky130A
+
+namespace eval arlo {
+    # design rules used by the generators, in nm
+    variable rule
+    array set rule {
+        cut 170 cut_space 170 cut_to_gate 55 diff_over_cut 60
+        li_over_cut 80 li_width 170 li_space 170
+        mcon 170 mcon_space 190 m1_over_mcon 30 m1_end_over_mcon 60
+        m1_width 140 m1_space 140 via1 260 via1_space 60 m2_width 140 m2_space 140
+        poly_space 210 poly_over_gate 130 poly_to_diff 75 poly_over_pc 50 poly_end_over_pc 80
+        pc_to_diff 190 pc_to_pdiff 235 diff_space 270 tap_over_cut 120
+        well_over_diff 180 well_space 1270 ndiff_to_well 340
+    }
+}
+
+proc arlo::magic_units {nm} {
+    if {$nm % 5 != 0} {
+        error "arlo: $nm nm is off the 5 nm grid"
+    }
+    return [expr {$nm / 5}]
+}
+
+proc arlo::rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    if {$x0 == $x1 || $y0 == $y1} {
+        error "arlo: empty $layer rectangle at $x0 $y0"
+    }
+    box values [magic_units $x0] [magic_units $y0] [magic_units $x1] [magic_units $y1]
+    paint $layer
+}
+
+# offsets of n cuts of a size and space, centred in a span of length; at least one must fit
+proc arlo::cut_offsets {length size space} {
+    set count [expr {($length - $size) / ($size + $space) + 1}]
+    if {$length < $size} {
+        error "arlo: no room for a $size nm cut in $length nm"
+    }
+    set used [expr {$count * $size + ($count - 1) * $space}]
+    set start [expr {(($length - $used) / 2) / 5 * 5}]
+    set offsets {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend offsets [expr {$start + $i * ($size + $space)}]
+    }
+    return $offsets
+}
+
+# fill a region with square cuts of one contact type
+proc arlo::cuts {layer x0 y0 x1 y1 size space} {
+    foreach dx [cut_offsets [expr {$x1 - $x0}] $size $space] {
+        foreach dy [cut_offsets [expr {$y1 - $y0}] $size $space] {
+            rect $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                [expr {$x0 + $dx + $size}] [expr {$y0 + $dy + $size}]
+        }
+    }
+}
+
+# li strip over a column of licon cuts, mcon cuts on it and a metal1 strip over them
+proc arlo::contact_column {cut x0 y0 y1} {
+    variable rule
+    set x1 [expr {$x0 + $rule(cut)}]
+    cuts $cut $x0 $y0 $x1 $y1 $rule(cut) $rule(cut_space)
+    set ly0 [expr {$y0 - $rule(li_over_cut)}]
+    set ly1 [expr {$y1 + $rule(li_over_cut)}]
+    rect locali $x0 $ly0 $x1 $ly1
+    cuts viali $x0 $y0 $x1 $y1 $rule(mcon) $rule(mcon_space)
+}
+
+# metal1 to metal2 via centred on a point, with both metals widened to enclose it sideways
+proc arlo::via1_at {x y} {
+    variable rule
+    set half [expr {$rule(via1) / 2 / 5 * 5}]
+    set x0 [expr {$x - $half}]
+    set y0 [expr {$y - $half}]
+    set x1 [expr {$x0 + $rule(via1)}]
+    set y1 [expr {$y0 + $rule(via1)}]
+    rect metal1 [expr {$x0 - 30}] $y0 [expr {$x1 + 30}] $y1
+    rect metal2 [expr {$x0 - 30}] $y0 [expr {$x1 + 30}] $y1
+    rect via1 $x0 $y0 $x1 $y1
+}
+
+proc arlo::pin {name layer x0 y0 x1 y1} {
+    variable port_index
+    box values [magic_units $x0] [magic_units $y0] [magic_units $x1] [magic_units $y1]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    select area label
+    port make [incr port_index]
+    select clear
+}
+
+# start an empty cell; the old file goes first, because loading a .mag paints over it
+proc arlo::begin_cell {name} {
+    variable builddir
+    variable port_index 0
+    file mkdir [file join $builddir mag]
+    set path [file join $builddir mag $name.mag]
+    file delete -force $path
+    # a cell of the same name from an earlier call is deleted, which Magic allows
+    # only while another cell is loaded
+    if {$name in [cellname list allcells]} {
+        load arlo_empty -silent
+        cellname delete $name -noprompt
+    }
+    if {$name in [cellname list allcells]} {
+        error "arlo: cell $name is still in memory and cannot be drawn again"
+    }
+    cellname create $name
+    load $name -silent
+    units internal
+    snap internal
+    return $path
+}
+
+proc arlo::end_cell {name} {
+    variable builddir
+    set path [file join $builddir mag $name.mag]
+    select top cell
+    save $path
+    if {![file exists $path]} {
+        error "arlo: Magic did not write $path"
+    }
+    return $path
+}

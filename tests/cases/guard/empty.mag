@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798176199
+<< metal1 >>
+rect 0 0 100 100
+<< end >>

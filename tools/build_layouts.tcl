@@ -1,0 +1,30 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/build_layouts.tcl
+# builds the layout of every cell listed in the files named by ARLO_CELLS into build/mag
+
+set status 0
+if {[catch {
+    set here [file dirname [file dirname [file normalize [info script]]]]
+    lappend auto_path [file join $here generators]
+    package require arlo
+    if {![info exists env(ARLO_CELLS)] || $env(ARLO_CELLS) eq ""} {
+        error "ARLO_CELLS names no cell list"
+    }
+    set built 0
+    foreach list $env(ARLO_CELLS) {
+        set cells {}
+        source $list
+        foreach entry $cells {
+            lassign $entry generator params
+            set name [arlo::$generator $params]
+            puts "built $name"
+            incr built
+        }
+    }
+    if {$built == 0} {
+        error "no cell in $env(ARLO_CELLS)"
+    }
+} message]} {
+    puts stderr "build_layouts: $message"
+    set status 1
+}
+exit $status

@@ -1,0 +1,26 @@
+#!/bin/sh
+# netlist every schematic in a folder with xschem, for LVS and simulation
+set -eu
+src=$1
+out=$2
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
+[ -f "$rcfile" ] || { echo "netlist: no xschemrc at $rcfile" >&2; exit 1; }
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+mkdir -p "$HOME/.xschem" "$out"
+count=0
+for sch in "$src"/*.sch; do
+    [ -f "$sch" ] || { echo "netlist: no schematic in $src" >&2; exit 1; }
+    cell=$(basename "$sch" .sch)
+    rm -f "$out/$cell.spice"
+    xschem -n -s -q -x --rcfile "$rcfile" \
+        --tcl "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory" \
+        -o "$out" -N "$cell.spice" "$sch" > "$out/$cell.xschem.log" 2>&1 || true
+    if ! grep -q "^\.subckt $cell " "$out/$cell.spice" 2>/dev/null; then
+        echo "netlist: xschem wrote no subcircuit for $cell (see $out/$cell.xschem.log)" >&2
+        exit 1
+    fi
+    count=$((count + 1))
+done
+echo "netlist: $count cells in $out"
