@@ -116,7 +116,16 @@ proc arlo::end_cell {name} {
     variable builddir
     set path [file join $builddir mag $name.mag]
     select top cell
-    save $path
+    # a save under a path renames the cell after the path, so the cell is
+    # saved under its own name from inside its folder
+    set here [pwd]
+    cd [file dirname $path]
+    set failed [catch {save $name} message]
+    cd $here
+    if {$failed} {
+        error "arlo: Magic could not save $name: $message"
+    }
+    cellname filepath $name [file normalize [file dirname $path]]
     if {![file exists $path]} {
         error "arlo: Magic did not write $path"
     }

@@ -219,7 +219,7 @@ proc centroid_spread {devices} {
         lappend all [expr {$x + $l / 2.0}] [expr {$y + $w / 2.0}]
     }
     set centre [mean_point $all]
-    set spread 0
+    set spread 0.0
     dict for {entry points} $groups {
         lassign [mean_point $points] cx cy
         set spread [expr {max($spread, abs($cx - [lindex $centre 0]), abs($cy - [lindex $centre 1]))}]
