@@ -53,7 +53,9 @@ proc arlo::netlist_of {generator params} {
                 if {$count % 2} {set odd 1}
                 set drain [expr {$entry == [dict get $p diode] ? "G" : "D$entry"}]
                 if {$drain ni $ports} {lappend ports $drain}
-                lappend devices [list $model [expr {$w * $count}] $l $count $drain G $source $bulk]
+                # each unit is its own diffusion island, so the entry is count copies of one
+                # finger; one device of count fingers would simulate a different current
+                lappend devices [list $model $w $l 1 $drain G $source $bulk $count]
             }
             foreach source [dict get $p sources] {
                 if {$source ni $ports && $source ne $bulk} {lappend ports $source}
@@ -64,7 +66,7 @@ proc arlo::netlist_of {generator params} {
                 set rows [expr {$odd ? 1 : 2}]
                 set columns [expr {$total / $rows + 2}]
                 set count [expr {2 * $rows + 2 * $columns}]
-                lappend devices [list $model [expr {$w * $count}] $l $count $bulk $bulk $bulk $bulk]
+                lappend devices [list $model $w $l 1 $bulk $bulk $bulk $bulk $count]
             }
             return [list [mirror_cell_name $p] $ports $devices]
         }
@@ -117,10 +119,11 @@ proc arlo::write_views {generator params directory} {
     set x 0
     set number 0
     foreach device $devices {
-        lassign $device model w l fingers drain gate source bulk
+        lassign $device model w l fingers drain gate source bulk copies
+        if {$copies eq ""} {set copies 1}
         incr number
         set symbol [expr {[string index $model 0] eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
-        append sch "C {sky130_fd_pr/$symbol.sym} $x 0 0 0 {name=M$number\nL=[um $l]\nW=[um $w]\nnf=$fingers\nmult=1\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"
+        append sch "C {sky130_fd_pr/$symbol.sym} $x 0 0 0 {name=M$number\nL=[um $l]\nW=[um $w]\nnf=$fingers\nmult=$copies\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"
         foreach {pin dx dy} [list $drain 20 -30 $gate -20 0 $source 20 30 $bulk 20 0] {
             set flip [expr {$dx < 0 ? 0 : 1}]
             append sch "C {lab_pin.sym} [expr {$x + $dx}] $dy 0 $flip {name=l[incr index] sig_type=std_logic lab=$pin}\n"

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases mirror_bench]
+set work [file join [tcltest::temporaryDirectory] arlo-mirror-bench-[pid]]
+file delete -force $work
+file mkdir $work
+
+# the bench deck after its title line, run at tt, 27 C, 1.2 V on the given cell netlists
+proc run_bench {name netlists} {
+    global root work
+    set folder [file join $work $name]
+    file mkdir $folder
+    set channel [open [file join $root cells benches mirror_ratio.sp]]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+
+    set deck [list "* mirror bench, test $name" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".temp 27" ".param vdd=1.2"]
+    foreach netlist $netlists {
+        lappend deck ".include $netlist"
+    }
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [concat $deck $body] \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(ratio_error_\w+) = (\S+)$} [string trim $line] -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return [list $failed $figures]
+}
+
+# a figure of a run, or an error when the run failed or did not print it
+proc figure {run name} {
+    lassign $run failed figures
+    if {$failed || ![dict exists $figures $name]} {
+        error "no $name"
+    }
+    return [dict get $figures $name]
+}
+
+proc within {value low high} {
+    expr {$value >= $low && $value <= $high}
+}
+
+# schematic netlists of the two benched mirrors, as the main job writes them
+set schematic [file join $work netlist]
+exec tclsh [file join $root tools build_views.tcl] [file join $work xschem] [file join $root cells library.tcl]
+exec [file join $root tools netlist.sh] [file join $work xschem] $schematic
+set from_schematic [run_bench schematic [list \
+    [file join $schematic mirror_n_w2l4_u2_r1x4_sS1xS2.spice] \
+    [file join $schematic mirror_n_w2l1_u2_r1x1.spice]]]
+set stand_ins [run_bench ratio_3of4 [list [file join $cases ratio_3of4.spice]]]
+
+test ratio-sense-1 {a 1:4 mirror holding 3 of its 4 output units reads -25 %} {
+    within [figure $stand_ins ratio_error_1x4_pct] -25.5 -24.5
+} 1
+
+test ratio-sense-2 {a 1:1 mirror with 11 output units against 10 reads +10 %} {
+    within [figure $stand_ins ratio_error_1x1_pct] 9.7 10.3
+} 1
+
+test ratio-sense-3 {at half the supply the short 1:1 stand-in still reads above its +10 % unit ratio} {
+    expr {[figure $stand_ins ratio_error_1x1_mid_pct] > [figure $stand_ins ratio_error_1x1_pct]}
+} 1
+
+test schematic-1 {the schematic mirrors have no systematic error at matched drains} {
+    list [within [figure $from_schematic ratio_error_1x4_pct] -0.01 0.01] \
+        [within [figure $from_schematic ratio_error_1x1_pct] -0.01 0.01]
+} {1 1}
+
+# hand calculation: with the output 0.6 V against a diode near 0.45 V, the error is
+# lambda times the drain step, and at L = 1 um lambda is of the order of 0.1 to 0.2 /V
+test schematic-2 {channel-length modulation of the 1:1 mirror at half the supply is positive and a few per cent} {
+    within [figure $from_schematic ratio_error_1x1_mid_pct] 0.5 4.0
+} 1
+
+test schematic-3 {the long 1:4 mirror moves less with its drain than the short 1:1 mirror} {
+    expr {abs([figure $from_schematic ratio_error_1x4_mid_pct]) < [figure $from_schematic ratio_error_1x1_mid_pct]}
+} 1
+
+test missing-1 {a netlist without the 1:1 mirror gives no figures} {
+    set run [run_bench missing [list [file join $cases missing_mirror.spice]]]
+    list [catch {figure $run ratio_error_1x1_pct}] [catch {figure $run ratio_error_1x4_pct}]
+} {1 1}
+
+test garbled-1 {a garbled device line gives no figures} {
+    set run [run_bench garbled [list [file join $cases garbled.spice]]]
+    catch {figure $run ratio_error_1x4_pct}
+} 1
+
+test missing-2 {a netlist file that does not exist gives no figures} {
+    set run [run_bench absent [list [file join $cases no_such_file.spice]]]
+    catch {figure $run ratio_error_1x4_pct}
+} 1
+
+file delete -force $work
+cleanupTests

@@ -1,0 +1,35 @@
+# arlo-cells
+
+arlo-cells is a library of Magic layout generators for SKY130 analog cells at a 1.2 V supply, written in Tcl, together with the blocks built only from those cells. Every transistor is an nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, and the passives are res_xhigh_po and cap_mim_m3_1. The first block, clock4m, is a crystal-less 4 MHz clock whose frequency holds over temperature. It is not built yet.
+
+The generators are described in doc/library.rst, the clock in doc/clock4m.rst, and the findings of the design reviews with their tests in doc/design_review.rst.
+
+## Commands
+
+Set up and run the main job (every layout and netlist built from source, then `signoff run` on both configurations):
+
+    .ci/setup && make signoff
+
+Run the tests:
+
+    .ci/setup && make test
+
+`.ci/setup` installs, as root through apt-get, each Debian package whose command the project uses and cannot find (xschem, ngspice, KLayout, tclsh, tcllib, make and patch), and fails when a tool is still missing. Magic, netgen and the `signoff` command are not served by Debian 13 and must already be installed. The make targets need `PDK_ROOT` to name the folder that holds the sky130A kit.
+
+| target | what it does |
+|---|---|
+| `make` | builds every layout of `cells/*.tcl` into `build/mag/` and every schematic, symbol and netlist into `build/xschem/` and `build/netlist/` |
+| `make signoff` | `make`, then `signoff run` on signoff/library.toml and signoff/clock4m.toml |
+| `make test` | the tcltests in `tests/`, ending on a line `N passed, N failed` |
+| `make check-guards` | the guard ring check on every built layout |
+| `make committed-views` | rewrites the views in `xschem/` of the cells that blocks use |
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges what the project has built (DRC, LVS, extraction, the benches against the limits, the rebuilt views and the planted faults). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item of the specification that is not met or not built yet, and no release is cut while that list holds a row.
+
+`signoff/clock4m.limits.toml` is an equal copy of the locked specification. `signoff/library.limits.toml` holds the library's own corners and bench limits.
+
+## Tools
+
+Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30 and tclsh 8.6 with tcllib are used from the machine, with the sky130A kit under `PDK_ROOT`. The plan names CACE 2.13 for the clock4m datasheet. It is not installed yet because no block bench exists.
