@@ -1,0 +1,3 @@
+set cells {
+    {device {device nfet_01v8_lvt w 1 l 0.5} block}
+}

@@ -1,0 +1,4 @@
+set cells {
+    {device {device nfet_01v8_lvt w 1 l 0.5} block}
+    {device {device nfet_01v8_lvt w 1 l 0.3} block}
+}
