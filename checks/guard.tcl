@@ -304,6 +304,17 @@ proc guard::flood {nx ny blocked} {
     return $reached
 }
 
+# sorted edges, cell counts and edge indices of the grid cut by the given edges
+proc guard::axes {xs ys} {
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xindex [dict create]
+    set yindex [dict create]
+    foreach x $xs {dict set xindex $x [dict size $xindex]}
+    foreach y $ys {dict set yindex $y [dict size $yindex]}
+    return [list $xs $ys [expr {[llength $xs] - 1}] [expr {[llength $ys] - 1}] $xindex $yindex]
+}
+
 proc guard::covered {rect rects} {
     lassign $rect x0 y0 x1 y1
     set xs [list $x0 $x1]
@@ -317,14 +328,7 @@ proc guard::covered {rect rects} {
         lappend xs $a $c
         lappend ys $b $d
     }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    set xindex [dict create]
-    set yindex [dict create]
-    foreach x $xs {dict set xindex $x [dict size $xindex]}
-    foreach y $ys {dict set yindex $y [dict size $yindex]}
+    lassign [axes $xs $ys] xs ys nx ny xindex yindex
     set grid [lrepeat [expr {$nx * $ny}] 0]
     paint grid $nx $xindex $yindex $parts
     return [expr {0 ni $grid}]
@@ -356,14 +360,7 @@ proc guard::ring_shape {cell kind rects} {
             lappend ys $b $d
         }
     }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    set xindex [dict create]
-    set yindex [dict create]
-    foreach x $xs {dict set xindex $x [dict size $xindex]}
-    foreach y $ys {dict set yindex $y [dict size $yindex]}
+    lassign [axes $xs $ys] xs ys nx ny xindex yindex
     foreach group {tap li metal1} {
         set grid($group) [lrepeat [expr {$nx * $ny}] 0]
         paint grid($group) $nx $xindex $yindex [dict get $groups $group]
