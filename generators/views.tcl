@@ -4,7 +4,8 @@ namespace eval arlo {
     variable xschem_version "xschem version=3.4.5 file_version=1.2"
 }
 
-# ports and devices of a cell; a device is {model w_nm l_nm fingers drain gate source bulk}
+# ports and devices of a cell; a device is {model w_nm l_nm fingers drain gate source bulk copies},
+# copies being parallel instances of that device
 proc arlo::netlist_of {generator params} {
     switch -- $generator {
         device {
@@ -14,11 +15,11 @@ proc arlo::netlist_of {generator params} {
             set l [dict get $p l]
             set f [dict get $p fingers]
             set bulk [dict get $p bulk]
-            set devices [list [list $model [expr {$w * $f}] $l $f D G S $bulk]]
+            set devices [list [list $model [expr {$w * $f}] $l $f D G S $bulk 1]]
             if {[dict get $p dummies]} {
                 set outer [expr {$f % 2 ? "D" : "S"}]
-                lappend devices [list $model $w $l 1 S $bulk S $bulk]
-                lappend devices [list $model $w $l 1 $outer $bulk $outer $bulk]
+                lappend devices [list $model $w $l 1 S $bulk S $bulk 1]
+                lappend devices [list $model $w $l 1 $outer $bulk $outer $bulk 1]
             }
             return [list [device_cell_name $p] [list D G S $bulk] $devices]
         }
@@ -30,7 +31,7 @@ proc arlo::netlist_of {generator params} {
             if {[dict get $p cap]} {
                 set model [expr {[dict get $p kind] eq "p" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
                 set ports [list T $net]
-                lappend devices [list $model 1000 500 1 $net T $net $net]
+                lappend devices [list $model 1000 500 1 $net T $net $net 1]
             }
             return [list [guard_cell_name $p] $ports $devices]
         }
@@ -119,8 +120,10 @@ proc arlo::write_views {generator params directory} {
     set x 0
     set number 0
     foreach device $devices {
+        if {[llength $device] != 9} {
+            error "arlo: view writer got a device entry of [llength $device] fields: $device"
+        }
         lassign $device model w l fingers drain gate source bulk copies
-        if {$copies eq ""} {set copies 1}
         incr number
         set symbol [expr {[string index $model 0] eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
         append sch "C {sky130_fd_pr/$symbol.sym} $x 0 0 0 {name=M$number\nL=[um $l]\nW=[um $w]\nnf=$fingers\nmult=$copies\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"

@@ -7,7 +7,8 @@ set work [file join [tcltest::temporaryDirectory] arlo-tools-[pid]]
 file delete -force $work
 file mkdir $work
 
-# run a command in a fresh folder; returns its exit status and the names it left in build/mag
+# run a command in a fresh folder; returns its exit status and the names it left in build/mag,
+# and keeps its output in last_output
 proc build_in {name command} {
     global work
     set folder [file join $work $name]
@@ -17,6 +18,7 @@ proc build_in {name command} {
     set status [catch {exec {*}$command 2>@1} output]
     cd $here
     set built [lsort [glob -nocomplain -tails -directory [file join $folder build mag] *.mag]]
+    set ::last_output $output
     return [list $status $built]
 }
 
@@ -38,9 +40,10 @@ test layouts-1 {a list of one cell builds that cell} {
     layouts good [file join $cases one_cell.tcl]
 } {0 device_n_w1l0p5_f1.mag}
 
-test layouts-2 {a refused cell fails the whole build} {
-    lindex [layouts short [file join $cases short_gate.tcl]] 0
-} 1
+test layouts-2 {a refused cell fails the whole build, naming the parameter} {
+    list [lindex [layouts short [file join $cases short_gate.tcl]] 0] \
+        [string match "*parameter 'l' is 0.3 um*" $::last_output]
+} {1 1}
 
 test layouts-3 {an unknown generator fails} {
     layouts unknown [file join $cases unknown_generator.tcl]
@@ -73,16 +76,18 @@ test views-3 {the view writer fails on an empty or garbled list} {
 
 test netlist-1 {netlisting a folder without schematics fails} {
     file mkdir [file join $work nothing]
-    catch {exec [file join $root tools netlist.sh] [file join $work nothing] [file join $work nothing_out] 2>@1}
-} 1
+    list [catch {exec [file join $root tools netlist.sh] [file join $work nothing] [file join $work nothing_out] 2>@1} output] \
+        [string match "*netlist: no schematic in*" $output]
+} {1 1}
 
 test netlist-2 {a schematic that xschem cannot netlist as the named cell fails} {
     file mkdir [file join $work broken]
     set channel [open [file join $work broken device_n_w1l0p5_f1.sch] w]
     puts $channel "this is not an xschem file"
     close $channel
-    catch {exec [file join $root tools netlist.sh] [file join $work broken] [file join $work broken_out] 2>@1}
-} 1
+    list [catch {exec [file join $root tools netlist.sh] [file join $work broken] [file join $work broken_out] 2>@1} output] \
+        [string match "*netlist: xschem wrote no subcircuit for device_n_w1l0p5_f1*" $output]
+} {1 1}
 
 file delete -force $work
 cleanupTests

@@ -14,11 +14,11 @@ Run the tests:
 
     .ci/setup && make test
 
-`.ci/setup` installs, as root through apt-get, each Debian package whose command the project uses and cannot find (xschem, ngspice, KLayout, tclsh, tcllib, make and patch), and fails when a tool is still missing. Magic, netgen and the `signoff` command are not served by Debian 13 and must already be installed. The make targets need `PDK_ROOT` to name the folder that holds the sky130A kit.
+`.ci/setup` installs, as root through apt-get, each Debian package whose command the project uses and cannot find (xschem, ngspice, KLayout, tclsh, make and patch), and fails when a tool is still missing. Magic, netgen and the `signoff` command must already be installed: Debian 13 serves neither Magic nor `signoff`, and its netgen-lvs package is 1.5.133, far older than the netgen 1.5.321 used here. The make targets need `PDK_ROOT` to name the folder that holds the sky130A kit.
 
 | target | what it does |
 |---|---|
-| `make` | builds every layout of `cells/*.tcl` into `build/mag/` and every schematic, symbol and netlist into `build/xschem/` and `build/netlist/` |
+| `make` | builds every layout listed in `cells/library.tcl` into `build/mag/` and every schematic, symbol and netlist into `build/xschem/` and `build/netlist/` |
 | `make signoff` | `make`, then `signoff run` on signoff/library.toml and signoff/clock4m.toml |
 | `make test` | the tcltests in `tests/`, ending on a line `N passed, N failed` |
 | `make check-guards` | the guard ring check on every built layout |
@@ -32,4 +32,4 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Tools
 
-Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30 and tclsh 8.6 with tcllib are used from the machine, with the sky130A kit under `PDK_ROOT`. The plan names CACE 2.13 for the clock4m datasheet. It is not installed yet because no block bench exists.
+Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30 and tclsh 8.6 with tcltest are used from the machine, with the sky130A kit under `PDK_ROOT`. The plan names CACE 2.13 for the clock4m datasheet. It is not installed yet because no block bench exists.
