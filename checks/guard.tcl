@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# guard ring check of flat sky130 .mag cells, in plain Tcl without Magic
+# guard ring check of sky130 .mag cells and the subcells they use, in plain Tcl without Magic
 
 namespace eval guard {
     # longest run along a ring side, in nm, without a tap contact or without an mcon
@@ -12,6 +12,7 @@ namespace eval guard {
     variable mcon_layer viali
     variable well_layer nwell
     variable shown_reasons 3
+    variable deepest 16
 }
 
 # parsing
@@ -27,7 +28,13 @@ proc guard::integers {fields what number} {
     return $values
 }
 
-proc guard::read_cell {path} {
+# a cell with its subcells read to their leaves and placed by their transforms; a label
+# of a subcell is named by its instance path, such as x1/VDD
+proc guard::read_cell {path {depth 0}} {
+    variable deepest
+    if {$depth > $deepest} {
+        error "subcells nest deeper than $deepest levels at $path"
+    }
     if {[catch {open $path r} channel]} {
         error "cannot read $path: $channel"
     }
@@ -37,7 +44,44 @@ proc guard::read_cell {path} {
     if {$status} {
         error "cannot read $path: $text"
     }
-    return [parse_cell $text]
+    set cell [parse_cell $text]
+    foreach use [dict get $cell uses] {
+        lassign $use name instance folder transform number
+        set found [file join [file dirname $path] $name.mag]
+        if {![file exists $found] && $folder ne ""} {
+            set found [file join [file dirname $path] $folder $name.mag]
+        }
+        if {![file exists $found]} {
+            error "line $number: subcell $name cannot be found beside $path"
+        }
+        set child [read_cell $found [expr {$depth + 1}]]
+        if {[dict get $child unit] != [dict get $cell unit]} {
+            error "line $number: subcell $name has another magscale than $path"
+        }
+        set layers [dict get $cell layers]
+        dict for {layer rects} [dict get $child layers] {
+            foreach rect $rects {
+                dict lappend layers $layer [list {*}[place $transform [lrange $rect 0 3]] $layer]
+            }
+        }
+        dict set cell layers $layers
+        foreach label [dict get $child labels] {
+            lassign $label layer x0 y0 x1 y1 text
+            dict lappend cell labels [list $layer {*}[place $transform [list $x0 $y0 $x1 $y1]] $instance/$text]
+        }
+    }
+    return $cell
+}
+
+# a box through a Magic transform a b c d e f, which maps x y to ax+by+c dx+ey+f
+proc guard::place {transform box} {
+    lassign $transform a b c d e f
+    lassign $box x0 y0 x1 y1
+    set xa [expr {$a * $x0 + $b * $y0 + $c}]
+    set ya [expr {$d * $x0 + $e * $y0 + $f}]
+    set xb [expr {$a * $x1 + $b * $y1 + $c}]
+    set yb [expr {$d * $x1 + $e * $y1 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
 }
 
 proc guard::parse_cell {text} {
@@ -54,6 +98,8 @@ proc guard::parse_cell {text} {
     set scale {1 1}
     set layers [dict create]
     set labels {}
+    set uses {}
+    set use ""
     set section ""
     set ended 0
     set number 1
@@ -66,13 +112,35 @@ proc guard::parse_cell {text} {
             error "line $number: text after '<< end >>'"
         }
         if {[regexp {^<< *([A-Za-z0-9_]+) *>>$} [string trim $line] -> name]} {
+            set use [end_use $use uses]
             set section $name
             if {$name eq "end"} {set ended 1}
             continue
         }
+
+        # a use line and the lines that place it
+        if {$use ne "" && $keyword in {timestamp transform box array}} {
+            switch -- $keyword {
+                transform {
+                    if {[llength $fields] != 7} {
+                        error "line $number: transform needs six integers"
+                    }
+                    dict set use transform [integers [lrange $fields 1 6] transform $number]
+                }
+                array {
+                    error "line $number: arrays of subcells are not supported ([dict get $use name])"
+                }
+            }
+            continue
+        }
         switch -- $keyword {
             use {
-                error "line $number: subcells are not supported (use [lindex $fields 1])"
+                set use [end_use $use uses]
+                if {[llength $fields] < 3 || [llength $fields] > 4} {
+                    error "line $number: use needs a cell, an instance and an optional folder"
+                }
+                set use [dict create name [lindex $fields 1] instance [lindex $fields 2] \
+                    folder [lindex $fields 3] number $number]
             }
             tech - timestamp - magscale {
                 if {$section ne ""} {
@@ -156,7 +224,20 @@ proc guard::parse_cell {text} {
     }
     lassign $scale numerator denominator
     return [dict create unit [expr {10.0 * $numerator / $denominator}] \
-        layers $layers labels $labels]
+        layers $layers labels $labels uses $uses]
+}
+
+proc guard::end_use {use usesName} {
+    upvar 1 $usesName uses
+    if {$use eq ""} {
+        return ""
+    }
+    if {![dict exists $use transform]} {
+        error "line [dict get $use number]: use of [dict get $use name] has no transform"
+    }
+    lappend uses [list [dict get $use name] [dict get $use instance] [dict get $use folder] \
+        [dict get $use transform] [dict get $use number]]
+    return ""
 }
 
 # geometry
@@ -516,7 +597,11 @@ proc guard::ring_problems {cell ring} {
     if {![llength $names]} {
         lappend problems "no label on the metal1 of the $where"
     }
-    foreach name [lsort -unique $names] {
+    set nets [lsort -unique [lmap name $names {lindex [split $name /] end}]]
+    if {[llength $nets] > 1} {
+        lappend problems "the $where carries two nets, [join $nets { and }]"
+    }
+    foreach name $nets {
         if {$name ni $allowed} {
             lappend problems "ring label '$name' is not [join $allowed { or }]"
         }

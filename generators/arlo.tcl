@@ -11,5 +11,6 @@ source [file join $arlo::root guard.tcl]
 source [file join $arlo::root device.tcl]
 source [file join $arlo::root mirror.tcl]
 source [file join $arlo::root views.tcl]
+source [file join $arlo::root cells.tcl]
 
 package provide arlo 0.1

@@ -9,27 +9,32 @@ namespace eval arlo {
         {dummies bool 0}
         {bulk net {}}
     }
+    variable fingers_bound 64
 }
 
 proc arlo::device_defaults {params} {
+    variable fingers_bound
     set params [check_params device $params $arlo::device_spec]
     check_mos_size device [dict get $params w] [dict get $params l]
+    check_bound device fingers [dict get $params fingers] $fingers_bound fingers
+    set type [type_letter [dict get $params device]]
     if {[dict get $params bulk] eq ""} {
-        dict set params bulk [expr {[type_letter [dict get $params device]] eq "n" ? "VSS" : "VDD"}]
+        dict set params bulk [expr {$type eq "n" ? "VSS" : "VDD"}]
     }
+    check_rail device bulk [expr {$type eq "n" ? "p" : "n"}] [dict get $params bulk] {D G S}
     return $params
 }
 
-proc arlo::device_name {params} {
-    return [device_cell_name [device_defaults $params]]
-}
-
-proc arlo::device_cell_name {params} {
+proc arlo::device_readable {params} {
     set name [format "device_%s_w%sl%s_f%d" [type_letter [dict get $params device]] \
         [tag [dict get $params w]] [tag [dict get $params l]] [dict get $params fingers]]
     if {[dict get $params dummies]} {append name _d}
     if {[dict get $params bulk] ni {VSS VDD}} {append name _b[dict get $params bulk]}
     return $name
+}
+
+proc arlo::device_ports {params} {
+    return [list D G S [dict get $params bulk]]
 }
 
 # nets of the diffusion columns and the role of each gate, left to right
@@ -48,9 +53,11 @@ proc arlo::device_columns {params} {
 }
 
 proc arlo::device {params} {
+    generate device $params
+}
+
+proc arlo::device_draw {params} {
     variable rule
-    set params [device_defaults $params]
-    set name [device_cell_name $params]
     set type [type_letter [dict get $params device]]
     set w [dict get $params w]
     set l [dict get $params l]
@@ -64,8 +71,6 @@ proc arlo::device {params} {
     set pitch [expr {$l + $rule(cut) + 2 * $rule(cut_to_gate)}]
     set edge [expr {$rule(diff_over_cut) + $rule(cut) + $rule(cut_to_gate)}]
     set right [expr {2 * $edge + $ngates * $pitch - $pitch + $l}]
-
-    begin_cell $name
 
     # diffusion and gates
     rect $diff 0 0 $right $w
@@ -145,7 +150,4 @@ proc arlo::device {params} {
         }
     }
     paint_ring [expr {$type eq "n" ? "p" : "n"}] $gx0 $gy0 $gx1 $gy1 410 $bulk
-
-    end_cell $name
-    return $name
 }

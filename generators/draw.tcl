@@ -80,31 +80,82 @@ proc arlo::via1_at {x y} {
     rect via1 $x0 $y0 $x1 $y1
 }
 
+# a port label; its index is the port's place in the symbol's order
 proc arlo::pin {name layer x0 y0 x1 y1} {
-    variable port_index
+    variable ports
+    variable pinned
+    set index [lsearch -exact $ports $name]
+    if {$index < 0 || $name in $pinned} {
+        error "arlo: pin $name is not a port of the cell ([join $ports {, }]) or is drawn twice"
+    }
+    lappend pinned $name
     box values [magic_units $x0] [magic_units $y0] [magic_units $x1] [magic_units $y1]
     label $name FreeSans 0.1um 0 0 0 c $layer
     select area label
-    port make [incr port_index]
+    port make [expr {$index + 1}]
     select clear
 }
 
+# half the spacing that a neighbour's layers need, kept clear around each cell: half the
+# n-well spacing around a well, half the diff/tap spacing around a p-tap ring
+namespace eval arlo {
+    variable margin {n 635 p 135}
+}
+
+# loaded cell, units, snap and box of the caller, so that a block script can call a generator
+proc arlo::save_state {} {
+    set units [lindex [units] 0]
+    set snap [snap]
+    units internal
+    set box [box values]
+    return [list window [cellname list window] units $units snap $snap box $box]
+}
+
+proc arlo::restore_state {state} {
+    load [dict get $state window] -silent
+    units internal
+    if {[llength [dict get $state box]] == 4} {
+        box values {*}[dict get $state box]
+    }
+    units [dict get $state units]
+    snap [dict get $state snap]
+}
+
+# draw one cell with the generator's draw procedure, leaving the caller's state as it was
+proc arlo::generate {generator params} {
+    lassign [identify $generator $params] name params
+    set state [save_state]
+    set failed [catch {
+        if {[forget_cell $name]} {
+            begin_cell $name [${generator}_ports $params]
+            ${generator}_draw $params
+            end_cell $name
+        } else {
+            # a cell placed in another cell in memory cannot be deleted; being of the
+            # same name, it is the same cell, so it is only written again
+            load $name -silent
+            save_cell $name
+        }
+    } message options]
+    if {$failed} {
+        catch {discard_cell $name}
+    }
+    restore_state $state
+    if {$failed} {
+        return -options $options $message
+    }
+    return $name
+}
+
 # start an empty cell; the old file goes first, because loading a .mag paints over it
-proc arlo::begin_cell {name} {
+proc arlo::begin_cell {name ports} {
     variable builddir
-    variable port_index 0
+    variable rings {}
+    variable pinned {}
+    set ::arlo::ports $ports
     file mkdir [file join $builddir mag]
     set path [file join $builddir mag $name.mag]
     file delete -force $path
-    # a cell of the same name from an earlier call is deleted, which Magic allows
-    # only while another cell is loaded
-    if {$name in [cellname list allcells]} {
-        load arlo_empty -silent
-        cellname delete $name -noprompt
-    }
-    if {$name in [cellname list allcells]} {
-        error "arlo: cell $name is still in memory and cannot be drawn again"
-    }
     cellname create $name
     load $name -silent
     units internal
@@ -112,10 +163,51 @@ proc arlo::begin_cell {name} {
     return $path
 }
 
+# delete a cell of this name from an earlier call, which Magic allows only while another
+# cell is loaded and no cell in memory uses it; true when it is gone
+proc arlo::forget_cell {name} {
+    if {$name in [cellname list allcells]} {
+        load arlo_empty -silent
+        cellname delete $name -noprompt
+    }
+    return [expr {$name ni [cellname list allcells]}]
+}
+
+proc arlo::discard_cell {name} {
+    variable builddir
+    load arlo_empty -silent
+    if {$name in [cellname list allcells]} {
+        cellname delete $name -noprompt
+    }
+    file delete -force [file join $builddir mag $name.mag]
+}
+
+# move the drawing so that its abutment box, the paint and the margin of its widest ring,
+# starts at the origin, then save it
 proc arlo::end_cell {name} {
     variable builddir
-    set path [file join $builddir mag $name.mag]
+    variable rings
+    variable margin
+    set space [dict get $margin p]
+    if {"n" in $rings} {
+        set space [dict get $margin n]
+    }
+    set space [magic_units $space]
     select top cell
+    lassign [box values] x0 y0 x1 y1
+    box values [expr {$x0 - 1}] [expr {$y0 - 1}] [expr {$x1 + 1}] [expr {$y1 + 1}]
+    select area
+    if {$space - $x0} {move e [expr {$space - $x0}]}
+    if {$space - $y0} {move n [expr {$space - $y0}]}
+    select clear
+    property FIXED_BBOX [list 0 0 [expr {$x1 - $x0 + 2 * $space}] [expr {$y1 - $y0 + 2 * $space}]]
+    save_cell $name
+}
+
+proc arlo::save_cell {name} {
+    variable builddir
+    file mkdir [file join $builddir mag]
+    set path [file join $builddir mag $name.mag]
     # a save under a path renames the cell after the path, so the cell is
     # saved under its own name from inside its folder
     set here [pwd]

@@ -11,25 +11,35 @@ namespace eval arlo {
 }
 
 proc arlo::guard_defaults {params} {
+    variable rule
     set params [check_params guard $params $arlo::guard_spec]
+    set kind [dict get $params kind]
     if {[dict get $params width] < 410} {
         refuse guard width "is [um [dict get $params width]] um, under the 0.41 um that holds a contact with its enclosure"
     }
+    # the cell is drawn from the origin, so only the size of the box counts
     lassign [dict get $params box] x0 y0 x1 y1
-    if {[dict get $params cap] && ($x1 - $x0 < 2000 || $y1 - $y0 < 3000)} {
-        refuse guard box "is [um [expr {$x1 - $x0}]] by [um [expr {$y1 - $y0}]] um, too small for the gate capacitor (2 by 3 um at least)"
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    dict set params box [list 0 0 $width $height]
+    if {$width < $rule(diff_space)} {
+        refuse guard box "is [um $width] um wide, under the [um $rule(diff_space)] um tap spacing between the ring's sides"
+    }
+    set least [expr {2 * $rule(mcon_space) + $rule(mcon)}]
+    if {$height < $least} {
+        refuse guard box "is [um $height] um high, too low for a contact on the ring's sides ([um $least] um at least)"
+    }
+    if {[dict get $params cap] && ($width < 2000 || $height < 3000)} {
+        refuse guard box "is [um $width] by [um $height] um, too small for the gate capacitor (2 by 3 um at least)"
     }
     if {[dict get $params net] eq ""} {
-        dict set params net [expr {[dict get $params kind] eq "p" ? "VSS" : "VDD"}]
+        dict set params net [expr {$kind eq "p" ? "VSS" : "VDD"}]
     }
+    check_rail guard net $kind [dict get $params net] [expr {[dict get $params cap] ? "T" : ""}]
     return $params
 }
 
-proc arlo::guard_name {params} {
-    return [guard_cell_name [guard_defaults $params]]
-}
-
-proc arlo::guard_cell_name {params} {
+proc arlo::guard_readable {params} {
     lassign [dict get $params box] x0 y0 x1 y1
     set name [format "guard_%s_%sx%s_w%s_%s" [dict get $params kind] \
         [tag [expr {$x1 - $x0}]] [tag [expr {$y1 - $y0}]] [tag [dict get $params width]] \
@@ -38,9 +48,18 @@ proc arlo::guard_cell_name {params} {
     return $name
 }
 
+proc arlo::guard_ports {params} {
+    if {[dict get $params cap]} {
+        return [list T [dict get $params net]]
+    }
+    return [list [dict get $params net]]
+}
+
 # paint a ring into the open cell around an inner box in nm; returns the outer box
 proc arlo::paint_ring {kind x0 y0 x1 y1 width net} {
     variable rule
+    variable rings
+    lappend rings $kind
     set tap [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set tapcut [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
     set ox0 [expr {$x0 - $width}]
@@ -88,9 +107,10 @@ proc arlo::paint_ring {kind x0 y0 x1 y1 width net} {
 }
 
 proc arlo::guard {params} {
-    set params [guard_defaults $params]
-    set name [guard_cell_name $params]
-    begin_cell $name
+    generate guard $params
+}
+
+proc arlo::guard_draw {params} {
     lassign [dict get $params box] x0 y0 x1 y1
     set kind [dict get $params kind]
     set net [dict get $params net]
@@ -116,6 +136,4 @@ proc arlo::guard {params} {
         rect metal1 [expr {$centre - 165}] [expr {$pc0 - 80}] [expr {$centre + 165}] [expr {$pc1 + 80}]
         pin T metal1 [expr {$centre - 165}] [expr {$pc0 - 80}] [expr {$centre + 165}] [expr {$pc1 + 80}]
     }
-    end_cell $name
-    return $name
 }

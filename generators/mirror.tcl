@@ -12,9 +12,11 @@ namespace eval arlo {
         {dummies bool 1}
         {bulk net {}}
     }
+    variable mirror_bounds {entries 16 units 512}
 }
 
 proc arlo::mirror_defaults {params} {
+    variable mirror_bounds
     set params [check_params mirror $params $arlo::mirror_spec]
     check_mos_size mirror [dict get $params w] [dict get $params l]
     set ratio [dict get $params ratio]
@@ -22,8 +24,12 @@ proc arlo::mirror_defaults {params} {
     if {$entries < 2} {
         refuse mirror ratio "is '$ratio', but a mirror needs at least two entries"
     }
+    check_bound mirror ratio $entries [dict get $mirror_bounds entries] entries
+    set total [expr {[dict get $params units] * [tcl::mathop::+ {*}$ratio]}]
+    check_bound mirror ratio $total [dict get $mirror_bounds units] "driven units"
+    set type [type_letter [dict get $params device]]
     if {[dict get $params bulk] eq ""} {
-        dict set params bulk [expr {[type_letter [dict get $params device]] eq "n" ? "VSS" : "VDD"}]
+        dict set params bulk [expr {$type eq "n" ? "VSS" : "VDD"}]
     }
     set sources [dict get $params sources]
     if {$sources eq ""} {
@@ -38,9 +44,15 @@ proc arlo::mirror_defaults {params} {
         }
     }
     dict set params sources $sources
-    if {[dict get $params diode] > $entries} {
-        refuse mirror diode "is [dict get $params diode], but there are $entries entries"
+    set diode [dict get $params diode]
+    if {$diode < 1 || $diode > $entries} {
+        refuse mirror diode "is $diode, but the entries are numbered 1 to $entries"
     }
+    set drains [list G]
+    for {set e 1} {$e <= $entries} {incr e} {
+        if {$e != $diode} {lappend drains D$e}
+    }
+    check_rail mirror bulk [expr {$type eq "n" ? "p" : "n"}] [dict get $params bulk] $drains
     set odd 0
     foreach r $ratio {
         if {([dict get $params units] * $r) % 2} {incr odd}
@@ -51,11 +63,7 @@ proc arlo::mirror_defaults {params} {
     return $params
 }
 
-proc arlo::mirror_name {params} {
-    return [mirror_cell_name [mirror_defaults $params]]
-}
-
-proc arlo::mirror_cell_name {params} {
+proc arlo::mirror_readable {params} {
     set ratio [dict get $params ratio]
     set name [format "mirror_%s_w%sl%s_u%d_r%s" [type_letter [dict get $params device]] \
         [tag [dict get $params w]] [tag [dict get $params l]] [dict get $params units] [join $ratio x]]
@@ -69,6 +77,26 @@ proc arlo::mirror_cell_name {params} {
     if {![dict get $params dummies]} {append name _nd}
     if {[dict get $params bulk] ni {VSS VDD}} {append name _b[dict get $params bulk]}
     return $name
+}
+
+# G, the drains, the sources that are not the body, and the body
+proc arlo::mirror_ports {params} {
+    set ports [mirror_nets $params]
+    set bulk [dict get $params bulk]
+    return [list {*}[lsearch -all -inline -not -exact $ports $bulk] $bulk]
+}
+
+proc arlo::mirror_nets {params} {
+    set nets [list G]
+    set entries [llength [dict get $params ratio]]
+    for {set e 0} {$e < $entries} {incr e} {
+        set net [mirror_drain $params $e]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    foreach net [dict get $params sources] {
+        if {$net ni $nets && $net ne [dict get $params bulk]} {lappend nets $net}
+    }
+    return $nets
 }
 
 # drain net of each entry: the diode-connected entry drains into the gate
@@ -163,9 +191,11 @@ proc arlo::mirror_unit {type x0 y0 w l tie_side dummy} {
 }
 
 proc arlo::mirror {params} {
+    generate mirror $params
+}
+
+proc arlo::mirror_draw {params} {
     variable rule
-    set params [mirror_defaults $params]
-    set name [mirror_cell_name $params]
     set type [type_letter [dict get $params device]]
     set w [dict get $params w]
     set l [dict get $params l]
@@ -175,14 +205,7 @@ proc arlo::mirror {params} {
     set entries [llength [dict get $params ratio]]
 
     # nets and their channel tracks
-    set nets [list G]
-    for {set e 0} {$e < $entries} {incr e} {
-        set net [mirror_drain $params $e]
-        if {$net ni $nets} {lappend nets $net}
-    }
-    foreach net [dict get $params sources] {
-        if {$net ni $nets && $net ne $bulk} {lappend nets $net}
-    }
+    set nets [mirror_nets $params]
     if {$dummies || $bulk in [dict get $params sources]} {
         lappend nets $bulk
     }
@@ -199,8 +222,6 @@ proc arlo::mirror {params} {
     set bar_height 330
     set row_gap [expr {$rule(poly_over_gate) + $rule(poly_space) + $bar_offset + $bar_height}]
     set tie_reach 850
-
-    begin_cell $name
 
     # rows from the bottom: dummy row, row 1 (bar below), channel, row 0 (bar above), dummy row
     set y 0
@@ -379,7 +400,4 @@ proc arlo::mirror {params} {
     }
 
     paint_ring [expr {$type eq "n" ? "p" : "n"}] -300 $bottom $ring_x1 $top 410 $bulk
-
-    end_cell $name
-    return $name
 }

@@ -90,17 +90,22 @@ proc arlo::mos_model {generator key value} {
 
 # check a parameter dict against a spec of {key kind default}; a default of - means required
 proc arlo::check_params {generator params spec} {
-    if {[catch {dict size $params}]} {
+    if {[catch {llength $params} size] || $size % 2} {
         refuse $generator (dict) "list is not a dict of keys and values"
     }
     set known {}
     foreach entry $spec {
         lappend known [lindex $entry 0]
     }
-    foreach key [dict keys $params] {
+    set given {}
+    foreach {key value} $params {
         if {$key ni $known} {
             refuse $generator $key "is unknown (known: [join $known {, }])"
         }
+        if {$key in $given} {
+            refuse $generator $key "is given twice"
+        }
+        lappend given $key
     }
     set result {}
     foreach entry $spec {
@@ -197,4 +202,50 @@ proc arlo::check_mos_size {generator w l} {
 
 proc arlo::type_letter {model} {
     return [string index $model 0]
+}
+
+# the substrate is VSS, so an nfet body or p ring must be on VSS; an n-well may sit
+# on VDD or on a local positive rail (such as VR), but never on another port of its cell
+proc arlo::check_rail {generator key well net ports} {
+    if {$well eq "p" && $net ne "VSS"} {
+        refuse $generator $key "is '$net', but a p-type body or p-tap ring sits on the substrate, which is VSS"
+    }
+    if {$well eq "n" && $net eq "VSS"} {
+        refuse $generator $key "is VSS, but an n-well must sit on VDD or a positive rail"
+    }
+    if {$well eq "n" && $net in $ports} {
+        refuse $generator $key "is '$net', which is another port of the cell ([join $ports {, }])"
+    }
+}
+
+proc arlo::check_bound {generator key value bound what} {
+    if {$value > $bound} {
+        refuse $generator $key "gives $value $what, over the library's bound of $bound"
+    }
+}
+
+# cells
+
+namespace eval arlo {
+    variable generators {device guard mirror}
+}
+
+# six hex digits of a CRC-32; the build tools catch a clash within one build
+proc arlo::checksum {text} {
+    return [format %06x [expr {[zlib crc32 $text] & 0xffffff}]]
+}
+
+# the cell name and normalised dict of a parameter dict; the name is a readable part
+# and the checksum of the whole normalised dict, so that two names are equal only for equal cells
+proc arlo::identify {generator params} {
+    variable generators
+    if {$generator ni $generators} {
+        error "arlo: unknown generator '$generator' (known: [join $generators {, }])"
+    }
+    set normal [${generator}_defaults $params]
+    set text [list $generator]
+    foreach key [lsort [dict keys $normal]] {
+        lappend text $key [dict get $normal $key]
+    }
+    return [list [${generator}_readable $normal]_[checksum $text] $normal]
 }

@@ -7,9 +7,9 @@ namespace eval arlo {
 # ports and devices of a cell; a device is {model w_nm l_nm fingers drain gate source bulk copies},
 # copies being parallel instances of that device
 proc arlo::netlist_of {generator params} {
+    lassign [identify $generator $params] name p
     switch -- $generator {
         device {
-            set p [device_defaults $params]
             set model [dict get $p device]
             set w [dict get $p w]
             set l [dict get $p l]
@@ -21,10 +21,9 @@ proc arlo::netlist_of {generator params} {
                 lappend devices [list $model $w $l 1 S $bulk S $bulk 1]
                 lappend devices [list $model $w $l 1 $outer $bulk $outer $bulk 1]
             }
-            return [list [device_cell_name $p] [list D G S $bulk] $devices]
+            return [list $name [list D G S $bulk] $devices]
         }
         guard {
-            set p [guard_defaults $params]
             set net [dict get $p net]
             set ports [list $net]
             set devices {}
@@ -33,10 +32,9 @@ proc arlo::netlist_of {generator params} {
                 set ports [list T $net]
                 lappend devices [list $model 1000 500 1 $net T $net $net 1]
             }
-            return [list [guard_cell_name $p] $ports $devices]
+            return [list $name $ports $devices]
         }
         mirror {
-            set p [mirror_defaults $params]
             set model [dict get $p device]
             set w [dict get $p w]
             set l [dict get $p l]
@@ -69,7 +67,7 @@ proc arlo::netlist_of {generator params} {
                 set count [expr {2 * $rows + 2 * $columns}]
                 lappend devices [list $model $w $l 1 $bulk $bulk $bulk $bulk $count]
             }
-            return [list [mirror_cell_name $p] $ports $devices]
+            return [list $name $ports $devices]
         }
         default {
             error "arlo: no view writer for generator '$generator'"

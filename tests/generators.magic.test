@@ -24,10 +24,10 @@ proc clean {} {
 proc refused {generator params} {
     clean
     set code [catch {arlo::$generator $params} message options]
-    set key [lindex [dict get $options -errorcode] 3]
     if {!$code} {
         return "accepted $message"
     }
+    set key [lindex [dict get $options -errorcode] 3]
     if {![regexp "parameter '\[^'\]+'" $message]} {
         return "unnamed: $message"
     }
@@ -186,6 +186,132 @@ test refuse-guard-2 {a box of no size or the wrong shape is refused} -body {
 test refuse-guard-3 {the gate capacitor fits a 2 by 3 um box and not a narrower one} -body {
     list [accepted guard {kind p box {0 0 2 3} cap 1}] [refused guard {kind p box {0 0 1.995 3} cap 1}]
 } -result {accepted {refused box}}
+
+# duplicate keys and count bounds
+
+test refuse-key-3 {a key given twice is refused} -body {
+    refused device {device nfet_01v8_lvt w 1 w 2 l 0.5}
+} -result {refused w}
+
+test refuse-count-1 {64 fingers are accepted and 65 refused} -body {
+    list [accepted device [dict replace $nfet fingers 64]] [refused device [dict replace $nfet fingers 65]]
+} -result {accepted {refused fingers}}
+
+test refuse-count-2 {a mirror of 512 driven units passes its checks and one of 514 is refused} -body {
+    list [llength [arlo::identify mirror [dict replace $pair ratio {1 255} units 2]]] \
+        [refused mirror [dict replace $pair ratio {1 256} units 2]]
+} -result {2 {refused ratio}}
+
+test refuse-count-3 {a diode index of 0 is refused} -body {
+    refused mirror [dict replace $pair diode 0]
+} -result {refused diode}
+
+# lengths at the model's upper limit
+
+test refuse-long-1 {L of 100 um is accepted and 100.005 um refused} -body {
+    list [accepted device [dict replace $nfet l 100]] [refused device [dict replace $nfet l 100.005]]
+} -result {accepted {refused l}}
+
+test refuse-long-2 {W of 100 um is accepted and 100.005 um refused} -body {
+    list [accepted device [dict replace $nfet w 100]] [refused device [dict replace $nfet w 100.005]]
+} -result {accepted {refused w}}
+
+# guard boxes too small to draw
+
+test refuse-guard-4 {the gate capacitor fits a box 3 um high and not 2.995 um} -body {
+    list [accepted guard {kind p box {0 0 2 3} cap 1}] [refused guard {kind p box {0 0 2 2.995} cap 1}]
+} -result {accepted {refused box}}
+
+test refuse-guard-5 {a ring box 0.27 um wide is accepted and 0.265 um refused} -body {
+    list [accepted guard {kind p box {0 0 0.27 1}}] [refused guard {kind p box {0 0 0.265 1}}]
+} -result {accepted {refused box}}
+
+test refuse-guard-6 {a box too low for a contact on the ring's sides is refused with its parameter} -body {
+    list [accepted guard {kind n box {0 0 1 0.55}}] [refused guard {kind n box {0 0 1 0.545}}] \
+        [refused guard {kind p box {0 0 1 0.3}}]
+} -result {accepted {refused box} {refused box}}
+
+# rails of bodies and rings
+
+test refuse-rail-1 {an nfet body off VSS is refused} -body {
+    list [refused device [dict replace $nfet bulk VDD]] [refused mirror [dict replace $pair bulk VDD]] \
+        [accepted device [dict replace $nfet bulk VSS]]
+} -result {{refused bulk} {refused bulk} accepted}
+
+test refuse-rail-2 {a pfet body on VSS is refused and one on VR accepted} -body {
+    set pfet [dict replace $nfet device pfet_01v8_lvt]
+    list [refused device [dict replace $pfet bulk VSS]] [accepted device [dict replace $pfet bulk VR]] \
+        [refused mirror [dict replace $pair device pfet_01v8_lvt bulk VSS]]
+} -result {{refused bulk} accepted {refused bulk}}
+
+test refuse-rail-3 {a pfet body named like a port of its cell is refused} -body {
+    set pfet [dict replace $nfet device pfet_01v8_lvt]
+    set pmirror [dict replace $pair device pfet_01v8_lvt]
+    list [refused device [dict replace $pfet bulk S]] [refused device [dict replace $pfet bulk G]] \
+        [refused device [dict replace $pfet bulk D]] [refused mirror [dict replace $pmirror bulk G]] \
+        [refused mirror [dict replace $pmirror bulk D2]]
+} -result {{refused bulk} {refused bulk} {refused bulk} {refused bulk} {refused bulk}}
+
+test refuse-rail-4 {a pfet mirror whose sources are its body net is accepted} -body {
+    accepted mirror [dict replace $pair device pfet_01v8_lvt sources {VDD VDD}]
+} -result accepted
+
+test refuse-rail-5 {a p ring off VSS and an n ring on VSS or on its capacitor's gate are refused} -body {
+    list [refused guard {kind p box {0 0 6 4} net VDD}] [refused guard {kind n box {0 0 6 4} net VSS}] \
+        [refused guard {kind n box {0 0 6 4} net T cap 1}] [accepted guard {kind n box {0 0 6 4} net VR}]
+} -result {{refused net} {refused net} {refused net} accepted}
+
+test refuse-sources-1 {a source named G or D2 is refused} -body {
+    list [refused mirror [dict replace $pair sources {G S}]] [refused mirror [dict replace $pair sources {D2 S}]]
+} -result {{refused sources} {refused sources}}
+
+# cell names
+
+proc name_of {generator params} {
+    lindex [arlo::identify $generator $params] 0
+}
+
+test name-1 {source lists that join to the same text get different names} -body {
+    set a [name_of mirror [dict replace $pair sources {AxB C}]]
+    set b [name_of mirror [dict replace $pair sources {A BxC}]]
+    expr {$a ne $b}
+} -result 1
+
+test name-2 {a source net ending like the diode tag gets its own name} -body {
+    set a [name_of mirror [dict replace $pair sources {T_g2 T_g2}]]
+    set b [name_of mirror [dict replace $pair sources {T T} diode 2]]
+    expr {$a ne $b}
+} -result 1
+
+test name-3 {a ring net ending like the capacitor tag gets its own name} -body {
+    set a [name_of guard {kind n box {0 0 6 4} net VDD_c}]
+    set b [name_of guard {kind n box {0 0 6 4} cap 1}]
+    expr {$a ne $b}
+} -result 1
+
+test name-4 {one dict written in another order or with its defaults spelled out keeps its name} -body {
+    set a [name_of device {device nfet_01v8_lvt w 1 l 0.5}]
+    set b [name_of device {l 0.50 w 1.0 device sky130_fd_pr__nfet_01v8_lvt fingers 1 dummies 0 bulk VSS}]
+    set c [name_of device {device nfet_01v8_lvt w 1 l 0.5 fingers 2}]
+    list [expr {$a eq $b}] [expr {$a ne $c}]
+} -result {1 1}
+
+# a written cell without its timestamps, for comparing two drawings
+proc drawing {name} {
+    set channel [open [file join $arlo::builddir mag $name.mag]]
+    set lines [lsearch -all -inline -not -glob [split [read $channel] \n] timestamp*]
+    close $channel
+    return $lines
+}
+
+test name-5 {guards of one size at different boxes are one cell, drawn from the origin} -body {
+    clean
+    set a [arlo::guard {kind p box {0 0 6 4}}]
+    set first [drawing $a]
+    set b [arlo::guard {kind p box {10 10 16 14}}]
+    list [expr {$a eq $b}] [expr {$first eq [drawing $b]}] \
+        [lrange [lsearch -inline -glob $first {string FIXED_BBOX *}] 2 3]
+} -result {1 1 {0 0}}
 
 # devices extracted from a written cell: {x y w l gate terminals...} in 5 nm units
 proc extracted {name} {

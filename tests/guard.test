@@ -125,6 +125,52 @@ test guard-label-6 {-nwell-nets can allow another net} -body {
     verdict -nwell-nets {VDD VR VDDX} [case n_vddx]
 } -result {0 {guard n_vddx: pass (1 rings)}}
 
+# contacts at the ends of a side
+
+test guard-contact-7 {a first tap contact 1.005 um from the start of a side fails} -body {
+    verdict [case p_gap_start_over]
+} -result {1 {guard p_gap_start_over: fail: no tap contact for 1.005 um along the bottom side of the p ring at -0.41,-0.41 um}}
+
+test guard-contact-8 {a first tap contact exactly 1 um from the start of a side passes} -body {
+    verdict [case p_gap_start_limit]
+} -result {0 {guard p_gap_start_limit: pass (1 rings)}}
+
+test guard-contact-9 {a last mcon 1.005 um before the end of a side fails} -body {
+    verdict [case p_mcon_end_over]
+} -result {1 {guard p_mcon_end_over: fail: no mcon for 1.005 um along the bottom side of the p ring at -0.41,-0.41 um}}
+
+# wells and nets of n rings
+
+test guard-well-1 {an n ring that leaves its nwell fails} -body {
+    verdict [case n_out_of_well]
+} -result {1 {guard n_out_of_well: fail: the n ring at -0.41,-0.41 um is not inside an nwell}}
+
+test guard-label-7 {a ring that carries the labels of two nets fails} -body {
+    verdict [case n_two_nets]
+} -result {1 {guard n_two_nets: fail: the n ring at -0.41,-0.41 um carries two nets, VDD and VR}}
+
+# blocks of subcells
+
+test guard-block-1 {a block of two ringed subcells passes} -body {
+    verdict [case block_two]
+} -result {0 {guard block_two: pass (2 rings)}}
+
+test guard-block-2 {the same block with one subcell's ring opened by one contact pitch fails} -body {
+    verdict [case block_open]
+} -result {1 {guard block_open: fail: ring open around nfet at 5.5,0.25 um}}
+
+test guard-block-3 {a subcell turned by 90 degrees is placed by its transform} -body {
+    verdict [case block_rotated]
+} -result {1 {guard block_rotated: fail: ring open around nfet at 4.25,0.5 um}}
+
+test guard-block-4 {a block within a block is read to its leaves} -body {
+    verdict [case block_nested]
+} -result {0 {guard block_nested: pass (3 rings)}}
+
+test guard-block-5 {a subcell whose file cannot be found fails} -body {
+    verdict [case block_missing]
+} -match glob -result {1 {guard block_missing: fail: *no_such_cell*cannot be found*}}
+
 # inputs the check cannot use
 
 test guard-input-1 {no files fails} -body {
@@ -159,9 +205,9 @@ test guard-input-8 {file cut short fails} -body {
     verdict [case garbled_truncated]
 } -result {1 {guard garbled_truncated: fail: file ends without '<< end >>'}}
 
-test guard-input-9 {subcell fails} -body {
+test guard-input-9 {a cell holding one ringed subcell is checked through it} -body {
     verdict [case subcell]
-} -result {1 {guard subcell: fail: line 5: subcells are not supported (use p_closed)}}
+} -result {0 {guard subcell: pass (1 rings)}}
 
 test guard-input-10 {unknown option fails} -body {
     verdict -rings [case p_closed]

@@ -39,12 +39,12 @@ proc run_bench {name netlists} {
             dict set figures $figure $value
         }
     }
-    return [list $failed $figures]
+    return [list $failed $figures $output]
 }
 
 # a figure of a run, or an error when the run failed or did not print it
 proc figure {run name} {
-    lassign $run failed figures
+    lassign $run failed figures output
     if {$failed || ![dict exists $figures $name]} {
         error "no $name"
     }
@@ -60,8 +60,8 @@ set schematic [file join $work netlist]
 exec tclsh [file join $root tools build_views.tcl] [file join $work xschem] [file join $root cells library.tcl]
 exec [file join $root tools netlist.sh] [file join $work xschem] $schematic
 set from_schematic [run_bench schematic [list \
-    [file join $schematic mirror_n_w2l4_u2_r1x4_sS1xS2.spice] \
-    [file join $schematic mirror_n_w2l1_u2_r1x1.spice]]]
+    [file join $schematic mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936.spice] \
+    [file join $schematic mirror_n_w2l1_u2_r1x1_04e446.spice]]]
 set stand_ins [run_bench ratio_3of4 [list [file join $cases ratio_3of4.spice]]]
 
 test ratio-sense-1 {a 1:4 mirror holding 3 of its 4 output units reads -25 %} {
@@ -91,20 +91,22 @@ test schematic-3 {the long 1:4 mirror moves less with its drain than the short 1
     expr {abs([figure $from_schematic ratio_error_1x4_mid_pct]) < [figure $from_schematic ratio_error_1x1_mid_pct]}
 } 1
 
-test missing-1 {a netlist without the 1:1 mirror gives no figures} {
+test missing-1 {a netlist without the 1:1 mirror gives no figures, and ngspice names the cell} {
     set run [run_bench missing [list [file join $cases missing_mirror.spice]]]
-    list [catch {figure $run ratio_error_1x1_pct}] [catch {figure $run ratio_error_1x4_pct}]
+    list [catch {figure $run ratio_error_1x1_pct}] [catch {figure $run ratio_error_1x4_pct}] \
+        [string match "*unknown subckt:*mirror_n_w2l1_u2_r1x1_04e446*" [lindex $run 2]]
+} {1 1 1}
+
+test garbled-1 {a garbled device line gives no figures, and ngspice stops on its syntax} {
+    set run [run_bench garbled [list [file join $cases garbled.spice]]]
+    list [catch {figure $run ratio_error_1x4_pct}] [string match "*Syntax error*" [lindex $run 2]]
 } {1 1}
 
-test garbled-1 {a garbled device line gives no figures} {
-    set run [run_bench garbled [list [file join $cases garbled.spice]]]
-    catch {figure $run ratio_error_1x4_pct}
-} 1
-
-test missing-2 {a netlist file that does not exist gives no figures} {
+test missing-2 {a netlist file that does not exist gives no figures, and ngspice names it} {
     set run [run_bench absent [list [file join $cases no_such_file.spice]]]
-    catch {figure $run ratio_error_1x4_pct}
-} 1
+    list [catch {figure $run ratio_error_1x4_pct}] \
+        [string match "*Could not find include file*no_such_file.spice*" [lindex $run 2]]
+} {1 1}
 
 file delete -force $work
 cleanupTests

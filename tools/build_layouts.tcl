@@ -9,19 +9,12 @@ if {[catch {
     if {![info exists env(ARLO_CELLS)] || $env(ARLO_CELLS) eq ""} {
         error "ARLO_CELLS names no cell list"
     }
-    set built 0
-    foreach list $env(ARLO_CELLS) {
-        set cells {}
-        source $list
-        foreach entry $cells {
-            lassign $entry generator params
-            set name [arlo::$generator $params]
-            puts "built $name"
-            incr built
+    foreach entry [arlo::read_cell_lists $env(ARLO_CELLS)] {
+        lassign $entry generator params use name
+        if {[arlo::$generator $params] ne $name} {
+            error "$generator drew a cell under another name than $name"
         }
-    }
-    if {$built == 0} {
-        error "no cell in $env(ARLO_CELLS)"
+        puts "built $name"
     }
 } message]} {
     puts stderr "build_layouts: $message"

@@ -2,9 +2,8 @@
 # with -committed it writes only those that blocks use
 
 set here [file dirname [file dirname [file normalize [info script]]]]
-foreach file {params.tcl guard.tcl device.tcl mirror.tcl views.tcl} {
-    source [file join $here generators $file]
-}
+lappend auto_path [file join $here generators]
+package require arlo
 
 set only_blocks 0
 if {[lindex $argv 0] eq "-committed"} {
@@ -16,18 +15,18 @@ if {[llength $argv] < 2} {
     exit 1
 }
 set outdir [lindex $argv 0]
-set written 0
-foreach list [lrange $argv 1 end] {
-    set cells {}
-    source $list
-    foreach entry $cells {
+if {[catch {
+    set written 0
+    foreach entry [arlo::read_cell_lists [lrange $argv 1 end]] {
         lassign $entry generator params use
         if {$only_blocks && $use ne "block"} continue
         puts [arlo::write_views $generator $params $outdir]
         incr written
     }
-}
-if {$written == 0} {
-    puts stderr "build_views: no cell written"
+    if {$written == 0} {
+        error "no cell written"
+    }
+} message]} {
+    puts stderr "build_views: $message"
     exit 1
 }

@@ -7,14 +7,17 @@ out=$2
 rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || { echo "netlist: no xschemrc at $rcfile" >&2; exit 1; }
 
-# xschem exits 1 without a netlist when HOME has no .xschem
-mkdir -p "$HOME/.xschem" "$out"
+# xschem keeps its state in HOME/.xschem and exits 1 without a netlist when that folder is
+# missing, so it runs with a home of its own under build/
+home=$(pwd)/build/xschem-home
+mkdir -p "$home/.xschem" "$out"
+[ -d "$home/.xschem" ] || { echo "netlist: could not make $home/.xschem" >&2; exit 1; }
 count=0
 for sch in "$src"/*.sch; do
     [ -f "$sch" ] || { echo "netlist: no schematic in $src" >&2; exit 1; }
     cell=$(basename "$sch" .sch)
     rm -f "$out/$cell.spice"
-    xschem -n -s -q -x --rcfile "$rcfile" \
+    HOME=$home xschem -n -s -q -x --rcfile "$rcfile" \
         --tcl "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory" \
         -o "$out" -N "$cell.spice" "$sch" > "$out/$cell.xschem.log" 2>&1 || true
     if ! grep -q "^\.subckt $cell " "$out/$cell.spice" 2>/dev/null; then

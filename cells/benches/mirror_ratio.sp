@@ -7,19 +7,19 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 Iq vdd gq 2u
-Xq gq dq vss vss vss mirror_n_w2l4_u2_r1x4_sS1xS2
+Xq gq dq vss vss vss mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936
 Eq hq 0 gq 0 1
 Vq hq dq 0
 Iqm vdd gqm 2u
-Xqm gqm dqm vss vss vss mirror_n_w2l4_u2_r1x4_sS1xS2
+Xqm gqm dqm vss vss vss mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936
 Vqm mid dqm 0
 
 Iu vdd gu 2u
-Xu gu du vss vss mirror_n_w2l1_u2_r1x1
+Xu gu du vss vss mirror_n_w2l1_u2_r1x1_04e446
 Eu hu 0 gu 0 1
 Vu hu du 0
 Ium vdd gum 2u
-Xum gum dum vss vss mirror_n_w2l1_u2_r1x1
+Xum gum dum vss vss mirror_n_w2l1_u2_r1x1_04e446
 Vum mid dum 0
 
 Emid mid 0 vdd 0 0.5

@@ -1,0 +1,15 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798176199
+<< checkpaint >>
+rect -1118 -1118 3000 3000
+use p_closed p_closed_0
+timestamp 1798176199
+transform 1 0 0 0 1 0
+box -118 -118 418 318
+use no_such_cell no_such_cell_1
+timestamp 1798176199
+transform 1 0 1000 0 1 0
+box -118 -118 418 318
+<< end >>
