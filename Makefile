@@ -1,4 +1,9 @@
 PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds sky130A)
+
+# Magic 8.3 crashes at start-up when HOME is unset, so the tools get a home under build/
+ifndef HOME
+export HOME := $(CURDIR)/build/home
+endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL_LISTS = cells/library.tcl
 
