@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of arlo-cells ("arlo-cells architecture") was examined once before any design work for faults of ordinary operation, of limits and mode changes, and of budgets, which gave DR1 to DR10. DR11 was found afterwards by a feasibility simulation of the revised plan, DR12 to DR16 were found when the changed ring was examined once more, and the second review added R2-1 to R2-4 from a reading of the plan and the specification, with nothing simulated. Each finding is tracked below by the test, bench, fault or run that covers it and by whether that test exists in the project.
+The plan of arlo-cells ("arlo-cells architecture") was examined once before any design work for faults of ordinary operation, of limits and mode changes, and of budgets, which gave DR1 to DR10. DR11 was found afterwards by a feasibility simulation of the revised plan, DR12 to DR16 were found when the changed ring was examined once more, and the second review added R2-1 to R2-4 from a reading of the plan and the specification, with nothing simulated. A schematic-level feasibility study of the revised reference gave DR17, and the reference it proposed was examined once more with a mismatch study of its form (DR18 to DR23). The frequency trim that DR18 added was examined once (DR24 to DR28). Each finding is tracked below by the test, bench, fault or run that covers it and by whether that test exists in the project.
 
-The generator core is in place: the device, guard and mirror generators with their refusal tcltests, the guard ring check (``make check-guards``) with the guard_ring_removed and guard_ring_opened faults, and ``[[rebuilt]]`` comparing the committed views in ``xschem/`` with those built in ``build/xschem/``. Nothing of clock4m is built yet, so its sizing script, reference, ring, benches, faults, ``make drift-rtc``, ``make mc200`` and crossings do not exist.
+The generator core is in place: the device, guard and mirror generators with their refusal tcltests, the guard ring check (``make check-guards``, which reads blocks through their subcells) with the guard_ring_removed and guard_ring_opened faults, ``[[rebuilt]]`` comparing the committed views in ``xschem/`` with those built in ``build/xschem/``, and the mismatch rows of every gallery mirror at 1.08 V. Nothing of clock4m is built yet, so its sizing script, reference, ring, benches, faults, trim, ``make drift-rtc``, ``make mc200`` and crossings do not exist.
 
 .. list-table::
    :header-rows: 1
@@ -134,4 +134,88 @@ The generator core is in place: the device, guard and mirror generators with the
      - The compensation names sf with low resistance and fs with high resistance as adverse, but the crossings run only ss and ff and the locked corners set no resistor corner. At sf with R 15 % low, I_C1 rises 1.38 times and x goes from 0.15 to 0.196, which raises the coefficient of I_REF by about 220 ppm/C and that of frequency by about 185, so the expected 950 ppm/C (+700 and half the 500 ppm/C gap) becomes about 1137 ppm/C, a miss, while ss needs only 180 ppm/C more than tt and passes. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because clock4m is not built.
      - The clock4m description carries the rule that the crossings include sf with low resistance and fs with high resistance. The temperature bench, which measures drift, runs every passive crossing in both resistor views instead of the shortest bench.
      - The temperature bench at sf with res low and at fs with res high, in both resistor views.
+     - not written yet
+   * - feasibility study of the reference
+     - high
+     - The plan's first reference, a poly-only PTDC carrying about 40 % of I_REF with an NTDC gated by two stacked weak-inversion VGS, failed the drift and supply rows at schematic level in both resistor views (see DR17). The study tried three sizings at all five corners with kit devices, no layout and no mismatch.
+     - The plan adopts the form that met every binding row: an L = 1 um ring, a PTDC resistor of about 15 % res_xhigh_po in series with a triode nfet W 1 L 8 gated by a strong-inversion diode, a cascoded 1:8 core, one NTDC triode branch of 11 to 14 % of I_REF, and a wide summing diode (W 128 L 4). The design keeps the second, subtracted NTDC branch of the specification, for example a pfet triode branch.
+     - The hand sizing (``blocks/clock4m/sizing.tcl``) and the reference bench in both resistor views at the five corners, then the temperature and supply benches of the block.
+     - not written yet
+   * - frequency trim
+     - high
+     - The study's form has an untrimmed sigma of frequency of 8.4 % at tt, 27 C (200 samples), so about half of the parts leave 4 MHz ±5 %, and 1.6 % by area alone would take about 26000 um2 of gate (see DR18).
+     - A one-temperature trim TRIM[4:0] of binary-weighted, gate-switched entries of the summing mirror, drawn in one common-centroid array with two units per step, nominal code 10000, about 1 % of frequency a step and a range of at least four sigma. Every row and fault is judged at the nominal code.
+     - The code-law bench in CI, ``make mc200`` with the yield before and after the trim, the drift of mismatch samples at the adverse pairings, and the extreme codes on the startup and supply benches.
+     - not written yet
+   * - DR17
+     - high
+     - The plan's first reference (poly-only PTDC with about 40 % of I_REF, NTDC gated by two stacked weak-inversion VGS, L = 0.5 um ring) had s of 0.76 to 0.86. Its drift reached -2002 ppm/C (fs, signoff view) and +1771 ppm/C (sf, coefficients restored), and its supply sensitivity +65 %/V (ss, -25 C), because the summing node had no headroom at 1.08 V.
+     - An L = 1 um ring, a PTDC resistor of about 15 % poly in series with a long triode nfet gated by a strong-inversion diode (s about 0.35), a cascoded core and copies, and a wide summing diode. That form met drift (-533 to +745 ppm/C over both views and the adverse resistor corners) and supply (+19.3 %/V worst), and the second, subtracted NTDC branch is kept.
+     - The temperature bench at every corner in both views (``signoff`` and ``make drift-rtc``), the supply bench at every corner and at -25, 27 and 100 C, and the hand sizing's s against the scaled-resistor run.
+     - not written yet
+   * - DR18
+     - high
+     - 200 samples of the DR17 form at tt, 27 C gave a sigma of I_REF of 11.1 % and of frequency 8.4 % (9.6 % in 40 closed-loop samples), so about half the parts leave 4 MHz ±5 %. The core runs in weak inversion at 0.37 uA and the triode gate diode doubles every offset. Scaling the core five times (14600 um2 of gate) reached only 2.2 %.
+     - The one-temperature frequency trim (TRIM[4:0]), every row judged at the nominal code, ``make mc200`` failing under 99 % trimmed yield in band, the untrimmed sigma budgeted with the drift (DR24), and 1.6 % untrimmed kept as a goal of the topology.
+     - ``make mc200`` with its yield before and after the trim, and the hand sizing's term-by-term sigma against 40 samples at tt.
+     - not written yet
+   * - DR19
+     - high
+     - The start-up cannot start a core whose resistor is a triode gated from a copy of the core. Current injected into the nfet gate node leaves the pfet gate near VDD and the triode gate near 0.1 V, so the core stays off and the ring runs on the start-up current times the copy ratio (hand case at ss, -25 C, 1 us to 1.08 V). Cascode biases fed from the core behave the same way.
+     - The start-up pulls the pfet gate down, or drives the triode gate and the cascode bias nodes as well, and is turned off by a copy of the core current. An operating point at every corner must land in the running state.
+     - The startup bench at the row's ramp and at slower ramps, printing the core current and the triode gate voltage, and ``[[fault]] startup_device_removed``.
+     - not written yet
+   * - DR20
+     - medium
+     - Counting a sample as settled only when the core current is within 20 % of its designed value fails good samples once the core's own sigma is several per cent.
+     - Settled compares the ramp run's core current with the same sample's steady run, within 3 %, with a floor at half the nominal current that rejects the zero state.
+     - Reducer tests: a sample at 1.25 times nominal in both runs gives 1, a sample at 0 in both gives 0, and unequal runs in both orders.
+     - not written yet
+   * - DR21
+     - medium
+     - The planned triode fault, the NTDC triode's W doubled, moves the signoff view by -380 to -820 ppm/C and may not fail the restored view at all, while the PTDC's series triode now sets the drift.
+     - The named fault doubles the PTDC series triode (s rises to about 0.9 and both views fail). The NTDC triode doubled is a second named fault, listed as a miss where it is not caught.
+     - ``signoff run`` with both patches, and ``make drift-rtc`` on each patched copy. The second fault is the pending row arlo:fault:ntdc_triode_width_doubled.
+     - not written yet
+   * - DR22
+     - medium
+     - The headroom budget used the VR of the L = 0.5 um ring at ss. With L = 1 um, VR is 0.81 to 0.84 V at -25 C, so the feeding device has at most about 0.27 V at 1.08 V, sf is the worst corner, and the study's supply margin is 0.7 %/V.
+     - Headroom is checked at sf and ss, -25 C, 1.08 V, and the hand sizing prints every source's VDS - VDsat.
+     - The supply bench at sf, -25 C with low resistance, with probes of the feed's VSD.
+     - not written yet
+   * - DR23
+     - medium
+     - The CI budget rests on 5 s runs of a smaller, faster-settling schematic. With a core time constant near 0.3 us, cascodes, dummies and parasitics, one run may take 13 to 18 s, which is 48 to 62 minutes of benches on two cores.
+     - The startup and temperature benches are timed on an extracted reference as soon as it exists, and settling is shortened by forced initial conditions before any run is cut.
+     - A timed ``signoff run`` of both configurations on two cores, recorded in doc/.
+     - not written yet
+   * - DR24
+     - high
+     - The trim corrects a sample's 27 C frequency but not the drift that its mismatch causes, because an offset is constant over temperature while the core's loop voltage rises with it. A sample 8 % slow at fs with high resistance in the restored view (nominal +745 ppm/C) drifts about 1012 ppm/C, is trimmed to 4 MHz and counts as good. A check run of 20 samples at tt and ss in both views measured -14 to -17 ppm/C per per cent of error, and the trim removed only 20 to 35 % of the drift offset.
+     - The untrimmed sigma s_f and the nominal drift D at the worst adverse pairing are budgeted together, D + 50 s_f at most 1000 ppm/C, and the drift of mismatch samples is checked at the adverse pairings in both views.
+     - 40 samples at fs with high resistance and at sf with low resistance, in both views, each at its trimmed code, with the drift of each against its untrimmed error, and the hand sizing's line for that slope.
+     - not written yet
+   * - DR25
+     - medium
+     - Every row and fault runs at the nominal code, so a wrong trim bit passes. TRIM[3] with the inverted sense gives 4.15 MHz, inside the band, and a switch that never closes changes nothing.
+     - A code-law bench in CI on the nominal sample (00000, 11111 and each one-hot code against the hand law within 0.3 %), and a fault that inverts one low bit.
+     - That bench, and ``[[fault]] trim_bit_inverted`` failing it (pending rows arlo:trim:clock4m and arlo:fault:trim_bit_inverted).
+     - not written yet
+   * - DR26
+     - medium
+     - The mirror generator has one gate net for the whole array, so a gate-switched trim cannot be drawn. Built as it stands, LVS passes and TRIM drives nothing. Switching sources instead puts about 17 mV in series with the feed.
+     - The mirror generator takes a gate net per entry, carried in the cell name and the views, with the gate lines routed through the array.
+     - A gallery cell of a switched seven-entry mirror through DRC and LVS, and the code-law bench.
+     - not written yet
+   * - DR27
+     - medium
+     - The fault that trims the summing mirror's output by 20 % had no defined target among seven entries. Cutting the largest trim entry by 20 % gives 3.88 MHz, which passes, and scaling the unit W gives a width under 0.42 um that the generator refuses, so the faulted copy does not build.
+     - The patch removes 20 % of the fixed entry's units, keeping an even count (about 3.5 MHz).
+     - ``signoff run`` with that patch failing spec:frequency (``[[fault]] mirror_ratio_trimmed``).
+     - not written yet
+   * - DR28
+     - medium
+     - Minimum-width trim units are mostly routing and dummies. About 790 units with seven gate nets would take 6800 to 12600 um2 for the summing mirror alone, and the core grown for 4 % adds about 2000 um2 of gate, against an area budget of about 8000 um2.
+     - Five bits at about 1 % of frequency with larger units (about 330 units), and a line of the hand sizing that counts the area of the trim array and the grown core.
+     - The area line against the first layout of the summing mirror.
      - not written yet

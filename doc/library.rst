@@ -1,7 +1,8 @@
 The arlo cell library
 =====================
 
-The ``arlo`` package draws SKY130 analog cells in Magic. Each generator is one procedure in one file of ``generators/``, takes its parameters as a Tcl dict, and writes exactly one cell to ``build/mag/CELL.mag``. The view writer (``arlo::write_views``) reads the same dict in separate code and writes the xschem symbol and schematic to ``build/xschem/``, which xschem netlists headless into ``build/netlist/CELL.spice`` for LVS and simulation. 
+The ``arlo`` package draws SKY130 analog cells in Magic. Each generator is one procedure in one file of ``generators/``, takes its parameters as a Tcl dict, and writes exactly one cell to ``build/mag/CELL.mag``. The view writer (``arlo::write_views``) reads the same dict in separate code and writes the xschem symbol and schematic to ``build/xschem/``, which xschem netlists headless into ``build/netlist/CELL.spice`` for LVS and simulation.
+
 A cell's name is a readable part followed by six hexadecimal digits, the CRC-32 of the whole normalised parameter dict (defaults filled in, lengths in nm, the generator's name included). The readable part gives the generator, the device type and the main sizes (``mirror_n_w2l4_u2_r1x4_sS1xS2``), but net names may contain the characters that separate its fields, so only the checksum tells two cells apart. Equal names therefore mean equal cells, with one exception that the tools catch: both build tools stop with an error when two entries of one build give the same name with different parameters, and build a cell listed twice with equal parameters once.
 
 The package is loaded inside Magic::
@@ -134,6 +135,8 @@ Placement follows the unit counts. When every entry has an even count, the units
 
 The schematic writes each entry as copies (``mult``) of one unit finger, as the layout draws it, and the dummies as copies of one finger on the bulk net. A single kit device of several fingers is a different device to the kit's models: in an ngspice run of the mirror bench on the earlier schematic form, the 1:1 mirror drawn as W = 4 um, nf = 2, L = 1 um failed the BSIM4 parameter check (a negative pclm in the selected bin) and the run stopped. LVS merges the copies, so it compares each entry's total width.
 
+The netlists are written in xschem's simulation format, which gives each kit device both ``m`` and ``mult`` equal to its copy count. The kit divides a device's threshold offset by the square root of W L mult, so ``mult`` makes the copies of an entry average their offsets as separate devices do. xschem's LVS format writes ``m`` alone, and then every copy of an entry shares one random draw, which overstates the entry's mismatch by the square root of its copy count. The same netlists serve LVS: ``signoff``'s LVS passed on all 11 gallery cells with them, and in a separate run netgen 1.5.321 with the kit's set-up file (``sky130A_setup.tcl``) read the simulation-format netlist of ``mirror_n_w2l1_u2_r1x1_04e446`` beside Magic's extraction of its layout, counted 16 devices on each side (so ``m`` and ``mult`` did not multiply twice) and reported that the circuits match uniquely.
+
 Ports, in symbol and layout order: ``G``, then ``D2`` and so on for each entry that is not the diode, then each source net that differs from the bulk net, then the bulk net. The readable part of the name lists the unit size, the units, the ratio and the sources (``mirror_n_w2l4_u2_r1x4_sS1xS2``), with ``_gN`` added when entry N is the diode.
 
 Gallery
@@ -186,8 +189,66 @@ Gallery
 Mirror bench
 ------------
 
-``cells/benches/mirror_ratio.sp`` feeds 2 uA into the diode of the split-source 1:4 nfet mirror and of the 1:1 nfet mirror (L = 1 um) and measures the output current on the netlist extracted with wire resistance. The systematic ratio error, the output current over the ratio times the input current, minus one, must lie within ±0.5 % when the output is held at the diode's own gate voltage, because at equal drain voltage only the layout (placement, dummies and wiring) can make the copies differ. With the output held at half the supply, channel-length modulation adds to the error, and a stretch limit of ±3 % applies.
+``cells/benches/mirror_ratio.sp`` feeds 2 uA into the diode of every gallery mirror and measures each output current on the extracted netlists (with wire resistance for the 1:4 and 1:1 nfet mirrors, whose ``[[cell]]`` entries ask for it). The ratio error is the output current over the ratio times the input current, minus one. With each output held at the diode's own gate voltage, only the layout (placement, dummies and wiring) and mismatch can make the copies differ, so the systematic error must lie within ±0.5 % at tt, ss and ff. The 1:4 and 1:1 nfet outputs are also held at half the supply, where channel-length modulation adds to the error, under a stretch limit of ±3 %.
 
-In the ``signoff run signoff/library.toml`` of this issue, the matched-drain error was -0.050 to -0.051 % for the 1:4 mirror and under 1e-4 % for the 1:1 mirror at all three corners. At half the supply it was 0.10 to 0.49 % for the 1:4 mirror (L = 4 um) and 1.60 to 2.93 % for the 1:1 mirror (L = 1 um), the largest at ff in each case. Mismatch is not simulated by this bench.
+In ``signoff run signoff/library.toml`` after the mismatch rows were added, the matched-drain error was -0.050 to -0.051 % for the 1:4 mirror and under 1e-4 % for the 1:1 mirror at all three corners, and under 1e-9 % for the pfet and seven-entry mirrors, whose netlists carry no wire resistance. At half the supply it was 0.10 to 0.49 % for the 1:4 mirror (L = 4 um) and 1.60 to 2.93 % for the 1:1 mirror (L = 1 um), the largest at ff in each case.
 
-``tests/mirror_bench.test`` runs the same deck at tt on other netlists, so that a swapped sense or a wrong factor in the measurement shows. A 1:4 stand-in that holds 3 of its 4 output units must read -25 % and a 1:1 stand-in with 11 output copies against 10 must read +10 %, each within 0.5 %. The schematic netlists of the two mirrors, a second simulation beside the extracted one, must read within 0.01 % of zero at matched drains, and a missing cell, a garbled device line or a missing netlist file must give no figure.
+``tests/mirror_bench.test`` runs the same deck at tt on stand-in netlists, so that a swapped sense or a wrong factor in any figure shows. Outputs holding 3 of 4 units, 11 copies against 10, 15 against 20 and 9 against 10 must read -25, +10, -25 and -10 %, each within 0.5 %. The schematic netlists of all five mirrors, a second simulation beside the extracted one, must read within 0.01 % of zero at matched drains, and a missing cell, a garbled device line or a missing netlist file must give no figure and the reason ngspice gave.
+
+Mismatch at 1.08 V
+------------------
+
+Each mirror output has a row for the sigma of its ratio error over 30 fixed-seed mismatch samples at tt, 27 C and 1.08 V, the lowest supply of the blocks, on the extracted netlist. A block's own Monte Carlo runs can then be read against the same cell figures at the same supply. The hand sigma is the threshold offset of the diode entry and of the output entry, each the kit card's coefficient (5.456 mV um for the nfet, 10.89 mV um for the pfet) over the square root of W L times the entry's unit count, taken together and multiplied by the diode unit's gm/ID. ``cells/benches/mirror_hand.tcl`` takes gm/ID from an operating point of the schematic netlist at 1.08 V and prints the hand figures. Each limit is 1.5 times the hand figure, because a sigma taken from 30 samples stays under 1.5 times the true sigma with 99 % confidence (chi-square with 29 degrees of freedom). The limits are in ``signoff/library.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror and output
+     - gm/ID (/V)
+     - hand sigma (%)
+     - limit (%)
+     - sigma of 30 samples (%)
+   * - 1:4 nfet, L 4 um, D2
+     - 13.47
+     - 2.05
+     - 3.1
+     - 1.82
+   * - 1:1 nfet, L 1 um, D2
+     - 19.53
+     - 7.53
+     - 11.3
+     - 7.36
+   * - 1:1 pfet, L 4 um, D2
+     - 6.53
+     - 2.51
+     - 3.8
+     - 1.87
+   * - 1:1:2 pfet, L 4 um, D2 (ratio 1)
+     - 6.53
+     - 2.51
+     - 3.8
+     - 2.27
+   * - 1:1:2 pfet, L 4 um, D3 (ratio 2)
+     - 6.53
+     - 2.18
+     - 3.3
+     - 1.78
+   * - seven entries, W 1 um, L 1 um, D2
+     - 16.64
+     - 9.08
+     - 13.6
+     - 10.21
+   * - seven entries, D4
+     - 16.64
+     - 9.08
+     - 13.6
+     - 9.27
+   * - seven entries, D7
+     - 16.64
+     - 9.08
+     - 13.6
+     - 9.31
+
+The gm/ID and hand figures are from ``tclsh cells/benches/mirror_hand.tcl 1.08``, and the sample sigmas from the ``signoff run signoff/library.toml`` named above. The nfet figures lie within 13 % of the hand figure. The pfet figures lie at 0.7 to 0.9 times it, as the plan's own measurement leads one to expect: at a fixed current density the kit's pfet varied as 11.6 to 13.8 mV um for a pair of devices, against 15.4 mV um from its threshold term ("arlo-cells architecture", Starting figures).
+
+``tests/mirror_mismatch.test`` checks the netlist form against the layout. It runs 200 copies of the 1:1 nfet mirror in one operating point, each copy drawing its own offsets, on the schematic netlist, on the Magic extraction of its layout (devices only, in four runs of 50 copies), and on the schematic netlist with ``mult`` removed. In the run made for this section the sigmas were 7.24 % (schematic), 7.43 % (layout) and 10.67 % (``m`` alone) against a hand figure of 7.53 %. The schematic must lie within 25 % of the layout, both within 30 % of the hand figure, and the netlist with ``m`` alone must fail both comparisons.

@@ -107,7 +107,7 @@ proc arlo::save_state {} {
     set units [lindex [units] 0]
     set snap [snap]
     units internal
-    set box [box values]
+    set box [expr {[box exists] ? [box values] : ""}]
     return [list window [cellname list window] units $units snap $snap box $box]
 }
 

@@ -18,7 +18,7 @@ for sch in "$src"/*.sch; do
     cell=$(basename "$sch" .sch)
     rm -f "$out/$cell.spice"
     HOME=$home xschem -n -s -q -x --rcfile "$rcfile" \
-        --tcl "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory" \
+        --tcl "set top_is_subckt 1; set undo_type memory" \
         -o "$out" -N "$cell.spice" "$sch" > "$out/$cell.xschem.log" 2>&1 || true
     if ! grep -q "^\.subckt $cell " "$out/$cell.spice" 2>/dev/null; then
         echo "netlist: xschem wrote no subcircuit for $cell (see $out/$cell.xschem.log)" >&2
