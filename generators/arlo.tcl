@@ -10,7 +10,14 @@ source [file join $arlo::root draw.tcl]
 source [file join $arlo::root guard.tcl]
 source [file join $arlo::root device.tcl]
 source [file join $arlo::root mirror.tcl]
+source [file join $arlo::root pair.tcl]
+source [file join $arlo::root triode.tcl]
+source [file join $arlo::root resistor.tcl]
+source [file join $arlo::root mimcap.tcl]
 source [file join $arlo::root views.tcl]
+foreach generator $arlo::generators {
+    source [file join $arlo::root views $generator.tcl]
+}
 source [file join $arlo::root cells.tcl]
 
 package provide arlo 0.1

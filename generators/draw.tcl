@@ -102,6 +102,12 @@ namespace eval arlo {
     variable margin {n 635 p 135}
 }
 
+# a draw procedure asks for a wider margin around its cell than its rings need, in nm
+proc arlo::keep_clear {nm} {
+    variable clearance
+    set clearance [expr {max($clearance, $nm)}]
+}
+
 # loaded cell, units, snap and box of the caller, so that a block script can call a generator
 proc arlo::save_state {} {
     set units [lindex [units] 0]
@@ -151,6 +157,7 @@ proc arlo::generate {generator params} {
 proc arlo::begin_cell {name ports} {
     variable builddir
     variable rings {}
+    variable clearance 0
     variable pinned {}
     set ::arlo::ports $ports
     file mkdir [file join $builddir mag]
@@ -188,11 +195,12 @@ proc arlo::end_cell {name} {
     variable builddir
     variable rings
     variable margin
+    variable clearance
     set space [dict get $margin p]
     if {"n" in $rings} {
         set space [dict get $margin n]
     }
-    set space [magic_units $space]
+    set space [magic_units [expr {max($space, $clearance)}]]
     select top cell
     lassign [box values] x0 y0 x1 y1
     box values [expr {$x0 - 1}] [expr {$y0 - 1}] [expr {$x1 + 1}] [expr {$y1 + 1}]

@@ -227,7 +227,7 @@ proc arlo::check_bound {generator key value bound what} {
 # cells
 
 namespace eval arlo {
-    variable generators {device guard mirror}
+    variable generators {device guard mirror pair triode resistor mimcap}
 }
 
 # six hex digits of a CRC-32; the build tools catch a clash within one build

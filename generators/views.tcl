@@ -4,75 +4,14 @@ namespace eval arlo {
     variable xschem_version "xschem version=3.4.5 file_version=1.2"
 }
 
-# ports and devices of a cell; a device is {model w_nm l_nm fingers drain gate source bulk copies},
-# copies being parallel instances of that device
+# ports and devices of a cell from its generator's netlist procedure (generators/views/);
+# a device is {model w_nm l_nm fingers pins copies}, pins in the kit symbol's order (d g s b
+# for a MOS, P M B for res_xhigh_po, c0 c1 for cap_mim_m3_1) and copies being parallel
+# instances of that device
 proc arlo::netlist_of {generator params} {
-    lassign [identify $generator $params] name p
-    switch -- $generator {
-        device {
-            set model [dict get $p device]
-            set w [dict get $p w]
-            set l [dict get $p l]
-            set f [dict get $p fingers]
-            set bulk [dict get $p bulk]
-            set devices [list [list $model [expr {$w * $f}] $l $f D G S $bulk 1]]
-            if {[dict get $p dummies]} {
-                set outer [expr {$f % 2 ? "D" : "S"}]
-                lappend devices [list $model $w $l 1 S $bulk S $bulk 1]
-                lappend devices [list $model $w $l 1 $outer $bulk $outer $bulk 1]
-            }
-            return [list $name [list D G S $bulk] $devices]
-        }
-        guard {
-            set net [dict get $p net]
-            set ports [list $net]
-            set devices {}
-            if {[dict get $p cap]} {
-                set model [expr {[dict get $p kind] eq "p" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
-                set ports [list T $net]
-                lappend devices [list $model 1000 500 1 $net T $net $net 1]
-            }
-            return [list $name $ports $devices]
-        }
-        mirror {
-            set model [dict get $p device]
-            set w [dict get $p w]
-            set l [dict get $p l]
-            set units [dict get $p units]
-            set bulk [dict get $p bulk]
-            set ports [list G]
-            set devices {}
-            set total 0
-            set odd 0
-            set entry 0
-            foreach r [dict get $p ratio] source [dict get $p sources] {
-                incr entry
-                set count [expr {$units * $r}]
-                incr total $count
-                if {$count % 2} {set odd 1}
-                set drain [expr {$entry == [dict get $p diode] ? "G" : "D$entry"}]
-                if {$drain ni $ports} {lappend ports $drain}
-                # each unit is its own diffusion island, so the entry is count copies of one
-                # finger; one device of count fingers would simulate a different current
-                lappend devices [list $model $w $l 1 $drain G $source $bulk $count]
-            }
-            foreach source [dict get $p sources] {
-                if {$source ni $ports && $source ne $bulk} {lappend ports $source}
-            }
-            lappend ports $bulk
-            if {[dict get $p dummies]} {
-                # a dummy column at both ends of each row, and a dummy row above and below
-                set rows [expr {$odd ? 1 : 2}]
-                set columns [expr {$total / $rows + 2}]
-                set count [expr {2 * $rows + 2 * $columns}]
-                lappend devices [list $model $w $l 1 $bulk $bulk $bulk $bulk $count]
-            }
-            return [list $name $ports $devices]
-        }
-        default {
-            error "arlo: no view writer for generator '$generator'"
-        }
-    }
+    lassign [identify $generator $params] name normal
+    lassign [${generator}_netlist $normal] ports devices
+    return [list $name $ports $devices]
 }
 
 proc arlo::view_banner {generator params} {
@@ -118,14 +57,18 @@ proc arlo::write_views {generator params directory} {
     set x 0
     set number 0
     foreach device $devices {
-        if {[llength $device] != 9} {
+        if {[llength $device] != 6} {
             error "arlo: view writer got a device entry of [llength $device] fields: $device"
         }
-        lassign $device model w l fingers drain gate source bulk copies
+        lassign $device model w l fingers pins copies
         incr number
-        set symbol [expr {[string index $model 0] eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
-        append sch "C {sky130_fd_pr/$symbol.sym} $x 0 0 0 {name=M$number\nL=[um $l]\nW=[um $w]\nnf=$fingers\nmult=$copies\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"
-        foreach {pin dx dy} [list $drain 20 -30 $gate -20 0 $source 20 30 $bulk 20 0] {
+        lassign [kit_symbol $model $w $l $fingers $copies] symbol letter attributes places
+        if {[llength $pins] != [llength $places]} {
+            error "arlo: $model takes [llength $places] pins, not $pins"
+        }
+        append sch "C {sky130_fd_pr/$symbol.sym} $x 0 0 0 {name=$letter$number\n$attributes}\n"
+        foreach pin $pins place $places {
+            lassign $place dx dy
             set flip [expr {$dx < 0 ? 0 : 1}]
             append sch "C {lab_pin.sym} [expr {$x + $dx}] $dy 0 $flip {name=l[incr index] sig_type=std_logic lab=$pin}\n"
         }
@@ -135,4 +78,26 @@ proc arlo::write_views {generator params directory} {
     write_file [file join $directory $name.sym] $sym
     write_file [file join $directory $name.sch] $sch
     return $name
+}
+
+# kit symbol of a device: its name, the letter of its instances, its attributes, and the
+# offsets of its pins in the symbol's order
+proc arlo::kit_symbol {model w l fingers copies} {
+    switch -- $model {
+        nfet_01v8_lvt - pfet_01v8_lvt {
+            set attributes "L=[um $l]\nW=[um $w]\nnf=$fingers\nmult=$copies\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n"
+            return [list $model M $attributes {{20 -30} {-20 0} {20 30} {20 0}}]
+        }
+        res_xhigh_po {
+            set attributes "W=[um $w]\nL=[um $l]\nmodel=res_xhigh_po\nspiceprefix=X\nmult=$copies\n"
+            return [list res_xhigh_po R $attributes {{0 -30} {0 30} {-20 0}}]
+        }
+        cap_mim_m3_1 {
+            set attributes "W=[um $w]\nL=[um $l]\nMF=$copies\nmodel=cap_mim_m3_1\nspiceprefix=X\n"
+            return [list cap_mim_m3_1 C $attributes {{0 -30} {0 30}}]
+        }
+        default {
+            error "arlo: the view writer has no kit symbol for $model"
+        }
+    }
 }

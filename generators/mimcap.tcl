@@ -1,0 +1,3 @@
+proc arlo::mimcap_defaults {params} {
+    error "arlo: the mimcap generator is not built yet"
+}

@@ -1,0 +1,3 @@
+proc arlo::pair_defaults {params} {
+    error "arlo: the pair generator is not built yet"
+}

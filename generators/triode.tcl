@@ -1,0 +1,3 @@
+proc arlo::triode_defaults {params} {
+    error "arlo: the triode generator is not built yet"
+}

@@ -1,0 +1,3 @@
+proc arlo::mimcap_netlist {p} {
+    error "arlo: the mimcap generator is not built yet"
+}

@@ -1,0 +1,3 @@
+proc arlo::resistor_netlist {p} {
+    error "arlo: the resistor generator is not built yet"
+}
