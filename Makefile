@@ -7,7 +7,7 @@ endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL_LISTS = cells/library.tcl
 
-.PHONY: all layouts views netlists committed-views signoff check-guards test
+.PHONY: all layouts views netlists committed-views signoff check-guards test sweep pictures
 
 all: layouts netlists
 
@@ -39,3 +39,21 @@ check-guards: layouts
 
 test:
 	tclsh tests/all.tcl
+
+# a score of the generators on random parameter sets, not a gate: make sweep SEED=1 COUNT=5
+SEED ?= 1
+COUNT ?= 5
+sweep:
+	tclsh tools/sweep.tcl $(SEED) $(COUNT)
+
+# one gallery cell of each generator, drawn into doc/pictures/GENERATOR.png
+PICTURES = device_n_w2l1_f4_d_de26da guard_n_6x4_w0p41_VDD_c_1e3915 mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936 \
+	pair_n_w4l2_u4_abba_s_e25578 triode_p_w1l4_s2p2_d_7b9849 resistor_w0p35_l10_s4_4ce3a7 \
+	mimcap_w4_3x3_d_9607e9
+pictures: layouts
+	ARLO_GDS="$(PICTURES)" $(MAGIC) tools/write_gds.tcl > build/gds.log 2>&1 || { cat build/gds.log; exit 1; }
+	mkdir -p doc/pictures
+	for cell in $(PICTURES); do \
+		klayout -zz -r tools/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/pictures/$${cell%%_*}.png \
+			-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done

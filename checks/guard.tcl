@@ -11,6 +11,8 @@ namespace eval guard {
     variable metal1_layers {metal1 viali via1}
     variable mcon_layer viali
     variable well_layer nwell
+    # a MIM capacitor needs no ring: its plates sit on metal3 and metal4, not on the substrate
+    variable passive_layers {mimcap}
     variable shown_reasons 3
     variable deepest 16
 }
@@ -623,6 +625,7 @@ proc guard::ring_problems {cell ring} {
 proc guard::check_cell {cell} {
     variable tap_layers
     variable well_layer
+    variable passive_layers
     set unit [dict get $cell unit]
     set problems {}
 
@@ -685,7 +688,7 @@ proc guard::check_cell {cell} {
         }
         if {[llength $open]} {
             lappend problems {*}$open
-        } else {
+        } elseif {![llength [rects $cell $passive_layers]]} {
             lappend problems "no device and no guard ring"
         }
     }

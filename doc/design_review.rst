@@ -50,7 +50,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - ``[[rebuilt]]`` compared a file with itself, because the view writer wrote into the committed ``xschem/`` folder.
      - Views are written under ``build/xschem/``, and each committed view in ``xschem/`` is compared with the one just built.
      - The ``[[rebuilt]]`` items of each ``signoff run``, naming both paths.
-     - exists for the cells of the device, guard and mirror generators, not written yet for the other generators and for clock4m
+     - exists for every cell that blocks use (device and mirror cells); no pair, triode, resistor or MIM cell is used by a block yet, and clock4m has no views yet
    * - DR7
      - medium
      - The PTDC has only about 63 mV across R, so its offset alone gave 2.6 to 8.4 % sigma of frequency at x = 0.5, and the masters added about 5 %. These terms are common to all stages and do not average over the five ring copies.

@@ -1,7 +1,7 @@
 The arlo cell library
 =====================
 
-The ``arlo`` package draws SKY130 analog cells in Magic. Each generator is one procedure in one file of ``generators/``, takes its parameters as a Tcl dict, and writes exactly one cell to ``build/mag/CELL.mag``. The view writer (``arlo::write_views``) reads the same dict in separate code and writes the xschem symbol and schematic to ``build/xschem/``, which xschem netlists headless into ``build/netlist/CELL.spice`` for LVS and simulation.
+The ``arlo`` package draws SKY130 analog cells in Magic with seven generators: ``device``, ``guard``, ``mirror``, ``pair``, ``triode``, ``resistor`` and ``mimcap``. Each generator is one procedure in one file of ``generators/``, takes its parameters as a Tcl dict, and writes exactly one cell to ``build/mag/CELL.mag``. The view writer (``arlo::write_views``) reads the same dict in separate code and writes the xschem symbol and schematic to ``build/xschem/``, which xschem netlists headless into ``build/netlist/CELL.spice`` for LVS and simulation.
 
 A cell's name is a readable part followed by six hexadecimal digits, the CRC-32 of the whole normalised parameter dict (defaults filled in, lengths in nm, the generator's name included). The readable part gives the generator, the device type and the main sizes (``mirror_n_w2l4_u2_r1x4_sS1xS2``), but net names may contain the characters that separate its fields, so only the checksum tells two cells apart. Equal names therefore mean equal cells, with one exception that the tools catch: both build tools stop with an error when two entries of one build give the same name with different parameters, and build a cell listed twice with equal parameters once.
 
@@ -139,6 +139,121 @@ The netlists are written in xschem's simulation format, which gives each kit dev
 
 Ports, in symbol and layout order: ``G``, then ``D2`` and so on for each entry that is not the diode, then each source net that differs from the bulk net, then the bulk net. The readable part of the name lists the unit size, the units, the ratio and the sources (``mirror_n_w2l4_u2_r1x4_sS1xS2``), with ``_gN`` added when entry N is the diode.
 
+pair
+----
+
+An interdigitated pair of two devices, A and B, as one row of unit devices, one finger each. The default order is ABBA repeated, so that both devices have their centroid at the middle of the row. ABAB may be asked for where a block needs it, and leaves A one unit pitch to the left of B. The units of each device alternate their orientation (source left, then source right), and a dummy unit at each end ties its gate, source and drain to the bulk net. The drains and sources run on metal2 tracks under the row and the two gates on tracks over it, each brought to a metal1 pin at the right of the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - ``device``
+     - required
+     - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
+   * - ``w``, ``l``
+     - required
+     - size of one unit in um
+   * - ``units``
+     - 2
+     - units of each device, at most 64; even for ABBA
+   * - ``pattern``
+     - ``abba``
+     - ``abba`` or ``abab``
+   * - ``sources``
+     - ``common``
+     - ``common`` (one source net ``S``) or ``split`` (``SA`` and ``SB``)
+   * - ``dummies``
+     - 1
+     - a dummy unit at each end of the row
+   * - ``bulk``
+     - VSS or VDD
+     - net of the guard ring, body and dummies; VSS for an nfet, VDD or another positive rail for a pfet
+
+Ports, in symbol and layout order: ``DA``, ``DB``, ``GA``, ``GB``, then ``S`` or ``SA`` and ``SB``, then the bulk net. An odd unit count with ABBA is refused, as is a pfet body named like a port. ``tests/pair.magic.test`` extracts written cells and finds both centroids at one point for ABBA, and A one unit pitch left of B for ABAB, with the sign following the order in which the two devices are read.
+
+triode
+------
+
+A resistor of long MOS devices in triode. Each string is one strip of diffusion from end ``A`` on the left to end ``B`` on the right, crossed by ``series`` gates that stand one poly space (0.21 um) apart with no contact between them, so that each gate extracts as its own device. The ``parallel`` strings are stacked at the diff spacing and every gate column crosses all of them. A poly strap joins the gate columns to a metal1 pad at the right, and a metal1 bus at each end carries that end's pin. Poly is painted only off the diffusion, because Magic reads poly on diffusion as a standard-threshold device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - ``device``
+     - required
+     - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
+   * - ``w``, ``l``
+     - required
+     - size of one unit in um
+   * - ``series``
+     - 1
+     - units in each string, at most 16
+   * - ``parallel``
+     - 1
+     - strings between ``A`` and ``B``, at most 16
+   * - ``dummies``
+     - 0
+     - 1 adds a dummy gate of the unit's size at both ends of every string, its gate on the bulk net
+   * - ``bulk``
+     - VSS or VDD
+     - net of the guard ring and body; VSS for an nfet, VDD or another positive rail for a pfet
+
+Ports, in symbol and layout order: ``A``, ``B``, ``G`` and the bulk net. A pfet body named ``A``, ``B`` or ``G`` is refused. The schematic writes every unit of a string as its own device, because LVS merges parallel MOS devices but not series ones, and names the inner nets by string and unit (``2_3`` joins units 3 and 4 of string 2), which no port name can take because it begins with a digit. Magic reports a device missing a terminal for each dummy, because both its sides are on one net, as it does for the dummies of ``device``.
+
+resistor
+--------
+
+A ``res_xhigh_po`` resistor, straight or as segments side by side. Each segment is a straight body (Magic's ``xpolyres``) with a head of ``xpolycontact`` at each end, 2.16 um long, the least that the rules allow, carrying mcons under metal1. Segments are 0.21 um apart (poly.2) and are joined on metal1 at alternate ends, so each segment is a kit resistor of its own, as in the schematic. A bent body was not used, because Magic's extracted length of a bend depends on how it counts the corner squares. A p-tap ring on VSS surrounds the resistor 0.48 um away (poly.9), and the substrate under the resistor is its body terminal. The kit's L reaches 80 nm into each head, so the body is drawn 0.16 um shorter than ``length`` and the extracted L equals ``length``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - ``w``
+     - required
+     - body width in um, one of the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73
+   * - ``length``
+     - required
+     - L of one segment in um, from 0.51 to 100
+   * - ``segments``
+     - 1
+     - segments in series, at most 32
+
+Ports, in symbol and layout order: ``P`` (the first segment's lower head), ``M`` (the last segment's free head) and ``VSS``. A segment under 0.51 um is refused, because its body would be under 0.35 um long and break the width rule of the resistor implant (P+ poly.1a), which holds in both directions. The schematic writes one ``res_xhigh_po`` a segment, in series through the inner nets ``N1``, ``N2`` and so on, each with its body on VSS.
+
+``signoff``'s LVS merges series resistors and compares W, read from the width bin that Magic names, and L within 1 %. netgen's kit setup does not compare W for this device, and signoff's LVS does not compare the body terminal: a schematic with the body on ``M`` passed, while one with L = 21 um or W = 0.69 um for the 20 um, 1.41 um resistor failed. A body off VSS is therefore held by the generator, which always draws the ring on VSS, and by ``tests/resistor.magic.test``, which reads the body net of every extracted segment.
+
+mimcap
+------
+
+An array of ``cap_mim_m3_1`` units, each a square capm plate of side ``w``, in columns and rows on one metal3 bottom plate that reaches 0.5 um beyond the outer plates. Each plate carries a via3 array over its whole area under a metal4 square, and 1 um metal4 straps join neighbouring units along rows and columns, so both plates are strapped across the whole array. Magic's own generator joins only columns. The plates are 1.1 um apart, wider than the 0.84 um of capm.2a, because a metal4 strap between two wide plates must be 1.2 um long to meet met4.5a. The array has no MOS device and no ring, and its abutment box keeps 0.705 um around the bottom plate, which with a neighbour's 0.135 um gives the 1.34 um of capm.11 between a plate and unrelated metal3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - ``w``
+     - required
+     - side of one unit in um, 2 to 30, the range of the kit's own generator
+   * - ``columns``, ``rows``
+     - 1
+     - units across and up, each at most 16
+   * - ``dummies``
+     - 0
+     - 1 adds a ring of dummy units around the array at its own pitch
+
+Ports, in symbol and layout order: ``TOP`` (the top plates, on metal4, the kit symbol's ``c0``) and ``BOT`` (the bottom plate, on metal3). Both pins lie on the lower border. A dummy's top plate is tied through via3 to the bottom plate outside the ring, so a dummy adds nothing between the ports and LVS drops it as a shorted device.
+
 Gallery
 -------
 
@@ -183,6 +298,57 @@ Gallery
    * - ``mirror_n_w1l1_u2_r1x1x1x1x1x1x1_65a2a6``
      - mirror (seven entries)
      - gallery
+   * - ``pair_n_w2l1_u2_abba_c_f2667b``
+     - pair
+     - gallery
+   * - ``pair_n_w4l2_u4_abba_s_e25578``
+     - pair
+     - gallery
+   * - ``pair_p_w2l1_u2_abba_c_6348d8``
+     - pair
+     - gallery
+   * - ``pair_p_w1l0p5_u3_abab_c_6c56d0``
+     - pair
+     - gallery
+   * - ``resistor_w1p41_l20_b4012d``
+     - resistor
+     - gallery
+   * - ``resistor_w0p35_l10_s4_4ce3a7``
+     - resistor
+     - gallery
+   * - ``resistor_w0p69_l4_s3_21290d``
+     - resistor
+     - gallery
+   * - ``resistor_w2p85_l8_s2_373e0e``
+     - resistor
+     - gallery
+   * - ``resistor_w5p73_l12_13ba1c``
+     - resistor
+     - gallery
+   * - ``mimcap_w7_1x1_9b52cf``
+     - mimcap
+     - gallery
+   * - ``mimcap_w7_4x5_e786c0``
+     - mimcap
+     - gallery
+   * - ``mimcap_w4_3x3_d_9607e9``
+     - mimcap
+     - gallery
+   * - ``mimcap_w2_2x1_a814ae``
+     - mimcap
+     - gallery
+   * - ``triode_n_w1l8_s1p1_7130fe``
+     - triode
+     - gallery
+   * - ``triode_n_w0p42l8_s4p1_5b22ed``
+     - triode
+     - gallery
+   * - ``triode_n_w0p42l8_s1p4_3ad05c``
+     - triode
+     - gallery
+   * - ``triode_p_w1l4_s2p2_d_7b9849``
+     - triode
+     - gallery
 
 ``signoff/library.toml`` signs off every gallery cell with the kit's DRC decks and Magic's full rule set, LVS with pins and device sizes, and extraction. Its corners (tt, ss and ff at 1.2 V and 27 C) and bench limits are the library's own, in ``signoff/library.limits.toml``.
 
@@ -211,7 +377,7 @@ Each mirror output has a row for the sigma of its ratio error over 30 fixed-seed
    * - 1:4 nfet, L 4 um, D2
      - 13.47
      - 2.05
-     - 3.1
+     - 3.08
      - 1.82
    * - 1:1 nfet, L 1 um, D2
      - 19.53
@@ -221,34 +387,169 @@ Each mirror output has a row for the sigma of its ratio error over 30 fixed-seed
    * - 1:1 pfet, L 4 um, D2
      - 6.53
      - 2.51
-     - 3.8
+     - 3.77
      - 1.87
    * - 1:1:2 pfet, L 4 um, D2 (ratio 1)
      - 6.53
      - 2.51
-     - 3.8
+     - 3.77
      - 2.27
    * - 1:1:2 pfet, L 4 um, D3 (ratio 2)
      - 6.53
      - 2.18
-     - 3.3
+     - 3.26
      - 1.78
    * - seven entries, W 1 um, L 1 um, D2
      - 16.64
      - 9.08
-     - 13.6
+     - 13.62
      - 10.21
    * - seven entries, D4
      - 16.64
      - 9.08
-     - 13.6
+     - 13.62
      - 9.27
    * - seven entries, D7
      - 16.64
      - 9.08
-     - 13.6
+     - 13.62
      - 9.31
 
 The gm/ID and hand figures are from ``tclsh cells/benches/mirror_hand.tcl 1.08``, and the sample sigmas from the ``signoff run signoff/library.toml`` named above. The nfet figures lie within 13 % of the hand figure. The pfet figures lie at 0.7 to 0.9 times it, as the plan's own measurement leads one to expect: at a fixed current density the kit's pfet varied as 11.6 to 13.8 mV um for a pair of devices, against 15.4 mV um from its threshold term ("arlo-cells architecture", Starting figures).
 
 ``tests/mirror_mismatch.test`` checks the netlist form against the layout. It runs 200 copies of the 1:1 nfet mirror in one operating point, each copy drawing its own offsets, on the schematic netlist, on the Magic extraction of its layout (devices only, in four runs of 50 copies), and on the schematic netlist with ``mult`` removed. In the run made for this section the sigmas were 7.24 % (schematic), 7.43 % (layout) and 10.67 % (``m`` alone) against a hand figure of 7.53 %. The schematic must lie within 25 % of the layout, both within 30 % of the hand figure, and the netlist with ``m`` alone must fail both comparisons.
+
+Pair bench
+----------
+
+``cells/benches/pair_offset.sp`` connects each device of every gallery pair as a diode, feeds both the same current (1 uA a unit) with the sources on the rail, and prints the input offset, the gate voltage of A less that of B for an nfet pair and the source-gate voltage of A less that of B for a pfet pair. The pairs are extracted with wire resistance. The offset of the layout alone must lie within ±0.025 mV at tt, ss and ff, and the sigma of the offset over 30 fixed-seed mismatch samples at tt and 1.08 V within 1.5 times the hand sigma, which is the card's threshold coefficient over the square root of one device's gate area, times the square root of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - offset of the layout (mV)
+     - hand sigma (mV)
+     - limit (mV)
+     - sigma of 30 samples (mV)
+   * - nfet W 2 L 1, 2 units, ABBA
+     - -0.0009
+     - 3.86
+     - 5.79
+     - 5.15
+   * - nfet W 4 L 2, 4 units, ABBA, split sources
+     - -0.0026
+     - 1.36
+     - 2.05
+     - 1.12
+   * - pfet W 2 L 1, 2 units, ABBA
+     - -0.0009
+     - 7.70
+     - 11.55
+     - 7.31
+   * - pfet W 1 L 0.5, 3 units, ABAB
+     - 0.0020
+     - 12.57
+     - 18.86
+     - 10.49
+
+The figures are from the ``signoff run signoff/library.toml`` in which the pair rows were first met, with the offsets of the layout the largest over tt, ss and ff. ``tests/pair_bench.test`` runs the deck on stand-ins whose device A has its gate 10 mV below its pin, which must read +10 mV for the nfet pairs and -10 mV for the pfet pairs, and on the schematic netlists, which must read within 1 uV of zero. The short pfet pair reads -9.51 mV, because A's drain also sits 10 mV away from B's and its output conductance is 5 % of its gm, so its case stands as a listed miss against the ±0.2 mV window and a second case holds it at -9.48 mV, the figure that the output conductance gives.
+
+Triode bench
+------------
+
+``cells/benches/triode_value.sp`` holds each gallery triode with its gate at the supply (nfets) or at ground (pfets), applies 10 mV across it at the body's rail, and prints its resistance and its box slope from -25 to 100 C, (R(100) - R(-25)) / (R(27) x 125 C), from operating points at the three temperatures. The hand resistance is one bare kit unit at the same bias at tt and 27 C, times series over parallel, and the hand slope is the unit's own. Each resistance limit widens the hand figure by its corner spread (the threshold shift over the gate drive and the kit's 45 nm active-width shift over the effective width) plus 10 points for mobility, contacts and wiring. Each slope limit widens the hand slope by the change of its threshold term at the ss and ff thresholds plus 300 ppm/C. The slope is positive because the fall of mobility with temperature outweighs the fall of the threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - hand R (kohm)
+     - R at tt, ss, ff (kohm)
+     - limit (kohm)
+     - hand slope (ppm/C)
+     - slope at tt, ss, ff (ppm/C)
+     - limit (ppm/C)
+   * - nfet W 1 L 8
+     - 44.19
+     - 44.19, 48.25, 40.62
+     - 35.4 to 53.0
+     - 4423
+     - 4423, 4379, 4465
+     - 4050 to 4800
+   * - nfet W 0.42 L 8, 4 in series
+     - 445.9
+     - 445.9, 527.0, 383.2
+     - 312 to 580
+     - 4372
+     - 4374, 4327, 4415
+     - 4000 to 4750
+   * - nfet W 0.42 L 8, 4 in parallel
+     - 27.87
+     - 27.87, 32.94, 23.95
+     - 19.5 to 36.2
+     - 4372
+     - 4372, 4325, 4413
+     - 4000 to 4750
+   * - pfet W 1 L 4, 2 strings of 2, dummies
+     - 84.62
+     - 84.69, 97.56, 75.39
+     - 59.2 to 110
+     - 1327
+     - 1326, 1077, 1476
+     - 650 to 1900
+
+The figures at tt, ss and ff are from the ``signoff run signoff/library.toml`` in which the triode, resistor and MIM rows were first met, on the extracted netlists at 1.2 V. The hand figures are from ngspice runs of single kit devices at tt. ``tests/triode.magic.test`` extracts the four arrays with Magic and runs the deck on them at tt: each resistance must lie within 3 % of its hand figure, the series string must read 16 times the parallel one, and each slope must lie within 3 % of the unit's slope from three separate runs, so that a factor of 2, swapped counts or a temperature that did not change shows.
+
+Resistor bench
+--------------
+
+``cells/benches/resistor_value.sp`` feeds 100 nA into ``P`` of each gallery resistor with ``M`` and the ring at ground, so at most 30 mV stands across a cell and the voltage coefficients move it by under 0.01 %. It prints each resistance against its drawn value, which for one segment is the kit's formula at typical parameters, with W and L in um:
+
+   R = 2000 (L - 0.0592) / We + 2 x 188.2 / (We + 1.41), where We = W - 0.056 - 0.0672 max(0.69 - W, 0)
+
+The limit is ±0.5 % at tt, ss and ff. That catches an extracted length 0.5 % off, a segment missing or added and a wrong width bin, while the five gallery resistors read -0.0006 to -0.0014 % at all three corners in the run named under the triode bench. The library's corners set no resistor corner, and the kit's ss and ff keep the resistors' typical values. ngspice 45 drops the temperature coefficients of the body, because its value depends on its own voltage, so only the heads follow temperature in simulation. ``tests/resistor.magic.test`` extracts the three-segment 0.69 um resistor and the 20 um, 1.41 um resistor with Magic and simulates them, and each must lie within 2 % of its hand value, 37,847 and 29,591 ohm. The deck is also run on stand-ins whose known errors (+9.98, -25, -50 and 0 %) must show.
+
+MIM bench
+---------
+
+``cells/benches/mimcap_value.sp`` drives each gallery array's ``TOP`` with 1 V of ac at 1 MHz and reads the current in a 0 V source on ``BOT``, which over 2 pi f is the capacitance between the ports. The drawn value of a unit is ca (w + dw)^2 with ca = 2 fF/um2 and dw = 0.15 um from the kit's nominal parameters, which is the plate area times 2 fF/um2 plus 0.3 fF/um times w + l as the perimeter term and 0.045 fF (102.2 fF for a 7 um unit).
+
+The schematic netlists read the drawn value to 1e-13 %. The extracted netlists read 4.86 % (one 7 um unit), 5.37 % (4 by 5 units of 7 um), 7.90 % (3 by 3 units of 4 um in a dummy ring) and 7.26 % (two 2 um units) high, the same at tt, ss and ff, in the run named under the triode bench. Most of this is not in silicon: Magic counts the metal4 over each plate as wiring to the bottom plate, as if the plate were not between them, which is 3.1 % of a 2 um unit and 3.9 % of a 7 um unit. The limits are 3 to 10 %. A figure under 3 % means a unit or part of a plate is missing from the extraction, and straps, fringe and the ring add 1 to 4 % on top. A block that takes its capacitance from the extracted netlist reads about 5 % more on its MIM loads than silicon will hold, and the clock's trim range must cover it. ``tests/mimcap.magic.test`` extracts the ring array and two 2 um units with Magic and simulates them without wiring, each within 2 % of its hand value (310.0 and 18.49 fF), and runs the deck on stand-ins with known errors. A capacitor line without a value should give no figure, but ngspice 45 skips such a line with a warning and goes on, so that case stands as a listed miss.
+
+Random parameter sweep
+----------------------
+
+``make sweep SEED=n COUNT=k`` draws k valid parameter sets for each generator from the seed (a set that the generator refuses is drawn again, at most 200 times), builds them under ``build/sweep/``, runs ``signoff``'s drawn checks (drc, lvs and pex) on them and prints each failing cell with its parameters and the share of cells that pass all three. It is a score of the generators and not a gate, and CI does not run it. The draws stay within the sizes that a block would use (for example mirrors of two to five entries, resistors of one to six segments), and guard rings are drawn with their gate capacitor, because LVS cannot judge a cell without a device. ``make sweep SEED=1 COUNT=5`` found 35 of 35 cells clean and ``make sweep SEED=2 COUNT=10`` 70 of 70, with the gallery of this manual. ``tests/sweep.test`` checks that a seed draws the same sets again, that every set is valid, and that a report without a cell or a check, or a garbled report, is an error.
+
+Pictures
+--------
+
+``make pictures`` writes a PNG of one gallery cell of each generator into ``doc/pictures/`` with ``klayout -zz`` and the kit's layer colours (``tools/picture.py``), from GDS that Magic writes of the built layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - generator
+     - picture
+   * - device (``device_n_w2l1_f4_d_de26da``)
+     - .. image:: pictures/device.png
+          :width: 400px
+   * - guard (``guard_n_6x4_w0p41_VDD_c_1e3915``)
+     - .. image:: pictures/guard.png
+          :width: 400px
+   * - mirror (``mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936``)
+     - .. image:: pictures/mirror.png
+          :width: 400px
+   * - pair (``pair_n_w4l2_u4_abba_s_e25578``)
+     - .. image:: pictures/pair.png
+          :width: 400px
+   * - triode (``triode_p_w1l4_s2p2_d_7b9849``)
+     - .. image:: pictures/triode.png
+          :width: 400px
+   * - resistor (``resistor_w0p35_l10_s4_4ce3a7``)
+     - .. image:: pictures/resistor.png
+          :width: 400px
+   * - mimcap (``mimcap_w4_3x3_d_9607e9``)
+     - .. image:: pictures/mimcap.png
+          :width: 400px

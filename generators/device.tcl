@@ -77,36 +77,19 @@ proc arlo::device_draw {params} {
     set bar0 [expr {$w + 340}]
     set bar1 [expr {$bar0 + 330}]
     set dummy_pc1 -300
-    set dummy_pc0 [expr {$dummy_pc1 - $rule(cut)}]
     set first_gate {}
     for {set k 0} {$k < $ngates} {incr k} {
         set gx0 [expr {$edge + $k * $pitch}]
         set gx1 [expr {$gx0 + $l}]
         rect $fet $gx0 0 $gx1 $w
-        if {[lindex $gates $k] eq "G"} {
-            if {$first_gate eq ""} {set first_gate $gx0}
-            rect poly $gx0 -$rule(poly_over_gate) $gx1 0
-            rect poly $gx0 $w $gx1 $bar0
-        } else {
-            set centre [expr {($gx0 + $gx1) / 2 / 5 * 5}]
-            set px0 [expr {$centre - 85}]
-            set px1 [expr {$px0 + $rule(cut)}]
-            rect poly $gx0 $w $gx1 [expr {$w + $rule(poly_over_gate)}]
-            rect poly $gx0 [expr {$dummy_pc0 - $rule(poly_end_over_pc)}] $gx1 0
-            rect polycont $px0 $dummy_pc0 $px1 $dummy_pc1
-            lappend dummy_ties [list $px0 $px1]
-        }
+        set role [lindex $gates $k]
+        if {$role eq "G" && $first_gate eq ""} {set first_gate $gx0}
+        set tie [gate_column $gx0 $gx1 $role 0 $w $bar0]
+        if {[llength $tie]} {lappend dummy_ties $tie}
     }
 
     # gate strap and its pad beyond the diffusion
-    set pad0 [expr {$right + $rule(pc_to_pdiff)}]
-    set pad1 [expr {$pad0 + $rule(cut)}]
-    rect poly $first_gate $bar0 [expr {$pad1 + $rule(poly_end_over_pc)}] $bar1
-    rect polycont $pad0 [expr {$bar0 + 80}] $pad1 [expr {$bar0 + 80 + $rule(cut)}]
-    rect locali [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
-    rect viali $pad0 [expr {$bar0 + 80}] $pad1 [expr {$bar0 + 80 + $rule(mcon)}]
-    rect metal1 [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
-    pin G metal1 [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+    lassign [gate_pad $first_gate $right $bar0 $bar1] pad0 pad1
 
     # source and drain columns, each strapped to its bus
     set sbus1 -330

@@ -81,6 +81,41 @@ proc arlo::via1_at {x y} {
 }
 
 # a port label; its index is the port's place in the symbol's order
+# a gate column over a row of diffusion from y0 to y1: a driven gate runs up to the strap at
+# bar0 and overhangs below, a dummy gate runs down to a poly contact between dummy_pc0 and
+# 300 nm under the row; returns the dummy contact's x span, or nothing for a driven gate
+proc arlo::gate_column {gx0 gx1 role y0 y1 bar0} {
+    variable rule
+    if {$role eq "G"} {
+        rect poly $gx0 [expr {$y0 - $rule(poly_over_gate)}] $gx1 $y0
+        rect poly $gx0 $y1 $gx1 $bar0
+        return {}
+    }
+    set pc1 [expr {$y0 - 300}]
+    set pc0 [expr {$pc1 - $rule(cut)}]
+    set centre [expr {($gx0 + $gx1) / 2 / 5 * 5}]
+    set px0 [expr {$centre - 85}]
+    set px1 [expr {$px0 + $rule(cut)}]
+    rect poly $gx0 $y1 $gx1 [expr {$y1 + $rule(poly_over_gate)}]
+    rect poly $gx0 [expr {$pc0 - $rule(poly_end_over_pc)}] $gx1 $y0
+    rect polycont $px0 $pc0 $px1 $pc1
+    return [list $px0 $px1]
+}
+
+# the poly strap from the first driven gate to a contacted pad right of the diffusion, and pin G
+proc arlo::gate_pad {first_gate right bar0 bar1} {
+    variable rule
+    set pad0 [expr {$right + $rule(pc_to_pdiff)}]
+    set pad1 [expr {$pad0 + $rule(cut)}]
+    rect poly $first_gate $bar0 [expr {$pad1 + $rule(poly_end_over_pc)}] $bar1
+    rect polycont $pad0 [expr {$bar0 + 80}] $pad1 [expr {$bar0 + 80 + $rule(cut)}]
+    rect locali [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+    rect viali $pad0 [expr {$bar0 + 80}] $pad1 [expr {$bar0 + 80 + $rule(mcon)}]
+    rect metal1 [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+    pin G metal1 [expr {$pad0 - 80}] $bar0 [expr {$pad1 + 80}] $bar1
+    return [list $pad0 $pad1]
+}
+
 proc arlo::pin {name layer x0 y0 x1 y1} {
     variable ports
     variable pinned

@@ -86,7 +86,12 @@ proc arlo::kit_symbol {model w l fingers copies} {
     switch -- $model {
         nfet_01v8_lvt - pfet_01v8_lvt {
             set attributes "L=[um $l]\nW=[um $w]\nnf=$fingers\nmult=$copies\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n"
-            return [list $model M $attributes {{20 -30} {-20 0} {20 30} {20 0}}]
+            set places {{20 -30} {-20 0} {20 30} {20 0}}
+            if {$model eq "pfet_01v8_lvt"} {
+                # the kit's pfet symbol has its drain at the bottom and its source at the top
+                set places {{20 30} {-20 0} {20 -30} {20 0}}
+            }
+            return [list $model M $attributes $places]
         }
         res_xhigh_po {
             set attributes "W=[um $w]\nL=[um $l]\nmodel=res_xhigh_po\nspiceprefix=X\nmult=$copies\n"

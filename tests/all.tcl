@@ -1,10 +1,33 @@
-# tclsh tests/all.tcl runs every test file and ends on a line 'N passed, N failed';
+# tclsh tests/all.tcl ?FOLDER? runs every test file of the folder (tests/ by default) and ends on a
+# line 'N passed, N failed, N listed misses';
 # files named *.magic.test run inside Magic, the others in tclsh
 
 set here [file dirname [file normalize [info script]]]
+set runner $here
+if {[llength $argv]} {
+    set here [file normalize [lindex $argv 0]]
+}
 set passed 0
 set failed 0
+set missed 0
 set broken {}
+
+# listed misses: test cases that fail and stay in, each with its reason
+set misses {}
+if {[catch {open [file join $here misses]} channel]} {
+    puts "error: $channel"
+    exit 1
+}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> file test reason]} {
+        puts "error: [file join $here misses] has a line without a file, a test and a reason: $line"
+        exit 1
+    }
+    dict set misses "$file $test" $reason
+}
+close $channel
+set seen_misses {}
 
 proc run {command} {
     set pipe [open |[list {*}$command << "" 2>@1] r]
@@ -26,7 +49,7 @@ foreach file [lsort [glob -directory $here *.test]] {
         }
         set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
         set env(ARLO_TEST) $file
-        set command [list magic -dnull -noconsole -rcfile $rcfile [file join $here run_magic.tcl]]
+        set command [list magic -dnull -noconsole -rcfile $rcfile [file join $runner run_magic.tcl]]
     } else {
         set command [list [info nameofexecutable] $file]
     }
@@ -41,9 +64,18 @@ foreach file [lsort [glob -directory $here *.test]] {
         continue
     }
     lassign $summary line total pass skip fail
-    puts "$name: $pass passed, $fail failed, $skip skipped"
+    set listed 0
+    foreach test [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        if {[string match "====*" $test]} continue
+        if {[dict exists $misses "$name $test"]} {
+            incr listed
+            lappend seen_misses "$name $test"
+        }
+    }
+    puts "$name: $pass passed, [expr {$fail - $listed}] failed, $listed listed misses, $skip skipped"
     incr passed $pass
-    incr failed $fail
+    incr failed [expr {$fail - $listed}]
+    incr missed $listed
     if {$skip > 0} {
         lappend broken "$name: $skip tests skipped"
     }
@@ -52,9 +84,14 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
 }
 
+dict for {key reason} $misses {
+    if {$key ni $seen_misses} {
+        lappend broken "listed miss $key did not fail: remove it from tests/misses"
+    }
+}
 foreach problem $broken {
     puts "error: $problem"
     incr failed
 }
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]

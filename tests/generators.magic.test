@@ -5,46 +5,13 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root generators]
 package require arlo
+source [file join $here cells.tcl]
 
 set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmp arlo-generators-[pid]]
 file delete -force $work
 file mkdir $work
 set arlo::builddir [file join $work build]
-
-proc written {} {
-    return [glob -nocomplain -directory [file join $arlo::builddir mag] *.mag]
-}
-
-proc clean {} {
-    file delete -force [file join $arlo::builddir mag]
-}
-
-# a refusal must name the parameter and leave no cell behind
-proc refused {generator params} {
-    clean
-    set code [catch {arlo::$generator $params} message options]
-    if {!$code} {
-        return "accepted $message"
-    }
-    set key [lindex [dict get $options -errorcode] 3]
-    if {![regexp "parameter '\[^'\]+'" $message]} {
-        return "unnamed: $message"
-    }
-    if {[llength [written]]} {
-        return "refused $key but wrote [written]"
-    }
-    return "refused $key"
-}
-
-proc accepted {generator params} {
-    clean
-    set name [arlo::$generator $params]
-    if {[written] ne [list [file join $arlo::builddir mag $name.mag]]} {
-        return "wrote [written]"
-    }
-    return accepted
-}
 
 set nfet {device nfet_01v8_lvt w 1 l 0.35}
 set pair {device nfet_01v8_lvt w 1 l 1 ratio {1 1} units 2}

@@ -69,6 +69,10 @@ test guard-present-4 {cell with neither device nor ring fails} -body {
     verdict [case empty]
 } -result {1 {guard empty: fail: no device and no guard ring}}
 
+test guard-present-6 {a MIM capacitor with neither MOS device nor ring passes} -body {
+    verdict [case mim_only]
+} -result {0 {guard mim_only: pass (0 rings)}}
+
 test guard-present-5 {pfet without an nwell fails} -body {
     verdict [case n_no_nwell]
 } -match glob -result {1 {guard n_no_nwell: fail: pfet at 0.5,0.25 um is not inside an nwell*}}

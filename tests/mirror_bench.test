@@ -7,68 +7,18 @@ set work [file join [tcltest::temporaryDirectory] arlo-mirror-bench-[pid]]
 file delete -force $work
 file mkdir $work
 
-# the bench deck after its title line, run at tt, 27 C, 1.2 V on the given cell netlists
-proc run_bench {name netlists} {
-    global root work
-    set folder [file join $work $name]
-    file mkdir $folder
-    set channel [open [file join $root cells benches mirror_ratio.sp]]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
-
-    set deck [list "* mirror bench, test $name" \
-        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".temp 27" ".param vdd=1.2"]
-    foreach netlist $netlists {
-        lappend deck ".include $netlist"
-    }
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join [concat $deck $body] \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(ratio_error_\w+) = (\S+)$} [string trim $line] -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
-    return [list $failed $figures $output]
-}
-
-# a figure of a run, or an error when the run failed or did not print it
-proc figure {run name} {
-    lassign $run failed figures output
-    if {$failed || ![dict exists $figures $name]} {
-        error "no $name"
-    }
-    return [dict get $figures $name]
-}
-
-proc within {value low high} {
-    expr {$value >= $low && $value <= $high}
-}
+source [file join $root tests bench.tcl]
+set deck [file join $root cells benches mirror_ratio.sp]
 
 # schematic netlists of the benched mirrors, as the main job writes them
-set schematic [file join $work netlist]
-set here [pwd]
-cd $work
-exec tclsh [file join $root tools build_views.tcl] xschem [file join $root cells library.tcl]
-exec [file join $root tools netlist.sh] xschem netlist 2>@1
-cd $here
+set schematic [gallery_netlists]
 set nfets [list [file join $schematic mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936.spice] \
     [file join $schematic mirror_n_w2l1_u2_r1x1_04e446.spice]]
 set others [list [file join $schematic mirror_p_w2l4_u2_r1x1_sVDD_bc5804.spice] \
     [file join $schematic mirror_p_w2l4_u2_r1x1x2_sVDD_2c0528.spice] \
     [file join $schematic mirror_n_w1l1_u2_r1x1x1x1x1x1x1_65a2a6.spice]]
-set from_schematic [run_bench schematic [concat $nfets $others]]
-set stand_ins [run_bench ratio_3of4 [list [file join $cases ratio_3of4.spice] [file join $cases others_sense.spice]]]
+set from_schematic [run_bench $deck schematic ratio_error_ [concat $nfets $others]]
+set stand_ins [run_bench $deck ratio_3of4 ratio_error_ [list [file join $cases ratio_3of4.spice] [file join $cases others_sense.spice]]]
 
 test ratio-sense-1 {a 1:4 mirror holding 3 of its 4 output units reads -25 %} {
     within [figure $stand_ins ratio_error_1x4_pct] -25.5 -24.5
@@ -111,18 +61,18 @@ test schematic-3 {the long 1:4 mirror moves less with its drain than the short 1
 } 1
 
 test missing-1 {a netlist without the 1:1 mirror gives no figures, and ngspice names the cell} {
-    set run [run_bench missing [concat [list [file join $cases missing_mirror.spice]] $others]]
+    set run [run_bench $deck missing ratio_error_ [concat [list [file join $cases missing_mirror.spice]] $others]]
     list [catch {figure $run ratio_error_1x1_pct}] [catch {figure $run ratio_error_1x4_pct}] \
         [string match "*unknown subckt:*mirror_n_w2l1_u2_r1x1_04e446*" [lindex $run 2]]
 } {1 1 1}
 
 test garbled-1 {a garbled device line gives no figures, and ngspice stops on its syntax} {
-    set run [run_bench garbled [concat [list [file join $cases garbled.spice]] $others]]
+    set run [run_bench $deck garbled ratio_error_ [concat [list [file join $cases garbled.spice]] $others]]
     list [catch {figure $run ratio_error_1x4_pct}] [string match "*Syntax error*" [lindex $run 2]]
 } {1 1}
 
 test missing-2 {a netlist file that does not exist gives no figures, and ngspice names it} {
-    set run [run_bench absent [concat [list [file join $cases no_such_file.spice]] $others]]
+    set run [run_bench $deck absent ratio_error_ [concat [list [file join $cases no_such_file.spice]] $others]]
     list [catch {figure $run ratio_error_1x4_pct}] \
         [string match "*Could not find include file*no_such_file.spice*" [lindex $run 2]]
 } {1 1}

@@ -67,8 +67,9 @@ proc mismatch::outputs {normal} {
     return $outputs
 }
 
-# run a deck in its own folder on one thread with a fixed seed; returns what ngspice printed
-proc mismatch::run {folder deck seed} {
+# run a deck in its own folder on one thread with a fixed seed; returns whether ngspice
+# failed and what it printed
+proc mismatch::ngspice {folder deck seed} {
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck
@@ -80,6 +81,12 @@ proc mismatch::run {folder deck seed} {
     cd $folder
     set failed [catch {exec ngspice -b run.sp 2>@1} output]
     cd $here
+    return [list $failed $output]
+}
+
+# the same, where a failed run is an error
+proc mismatch::run {folder deck seed} {
+    lassign [ngspice $folder $deck $seed] failed output
     if {$failed} {
         error "ngspice failed in $folder: [string range $output end-600 end]"
     }

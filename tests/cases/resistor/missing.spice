@@ -1,0 +1,23 @@
+* every bench cell but resistor_w1p41_l20_b4012d
+
+.subckt resistor_w0p35_l10_s4_4ce3a7 P M VSS
+XR1 N1 P VSS sky130_fd_pr__res_xhigh_po W=0.35 L=10 mult=1 m=1
+XR2 N2 N1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=10 mult=1 m=1
+XR3 N3 N2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=10 mult=1 m=1
+XR4 M N3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=10 mult=1 m=1
+.ends
+
+.subckt resistor_w0p69_l4_s3_21290d P M VSS
+XR1 N1 P VSS sky130_fd_pr__res_xhigh_po W=0.69 L=4 mult=1 m=1
+XR2 N2 N1 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=4 mult=1 m=1
+XR3 M N2 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=4 mult=1 m=1
+.ends
+
+.subckt resistor_w2p85_l8_s2_373e0e P M VSS
+XR1 N1 P VSS sky130_fd_pr__res_xhigh_po W=2.85 L=8 mult=1 m=1
+XR2 M N1 VSS sky130_fd_pr__res_xhigh_po W=2.85 L=8 mult=1 m=1
+.ends
+
+.subckt resistor_w5p73_l12_13ba1c P M VSS
+XR1 M P VSS sky130_fd_pr__res_xhigh_po W=5.73 L=12 mult=1 m=1
+.ends

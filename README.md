@@ -1,6 +1,6 @@
 # arlo-cells
 
-arlo-cells is a library of Magic layout generators for SKY130 analog cells at a 1.2 V supply, written in Tcl, together with the blocks built only from those cells. Every transistor is an nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, and the passives are res_xhigh_po and cap_mim_m3_1. The first block, clock4m, is a crystal-less 4 MHz clock whose frequency holds over temperature. It is not built yet.
+arlo-cells is a library of Magic layout generators for SKY130 analog cells at a 1.2 V supply, written in Tcl, together with the blocks built only from those cells. The seven generators draw a MOS device, a guard ring, a current mirror, an interdigitated pair, a triode-MOS resistor, a res_xhigh_po resistor and a MIM capacitor array. Every transistor is an nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, and the passives are res_xhigh_po and cap_mim_m3_1. The first block, clock4m, is a crystal-less 4 MHz clock whose frequency holds over temperature. It is not built yet.
 
 The generators are described in doc/library.rst, the clock in doc/clock4m.rst, and the findings of the design reviews with their tests in doc/design_review.rst.
 
@@ -14,15 +14,17 @@ Run the tests:
 
     .ci/setup && make test
 
-`.ci/setup` installs, as root through apt-get, each Debian package whose command the project uses and cannot find (xschem, ngspice, KLayout, tclsh, make and patch), and fails when a tool is still missing. Magic, netgen and the `signoff` command must already be installed: Debian 13 serves neither Magic nor `signoff`, and its netgen-lvs package is 1.5.133, far older than the netgen 1.5.321 used here. The make targets need `PDK_ROOT` to name the folder that holds the sky130A kit.
+`.ci/setup` installs, as root through apt-get, each Debian package whose command the project uses and cannot find (xschem, ngspice, KLayout, tclsh, make and patch) and tcllib when its json package is missing, and fails when a tool is still missing. Magic, netgen and the `signoff` command must already be installed: Debian 13 serves neither Magic nor `signoff`, and its netgen-lvs package is 1.5.133, far older than the netgen 1.5.321 used here. The make targets need `PDK_ROOT` to name the folder that holds the sky130A kit.
 
 | target | what it does |
 |---|---|
 | `make` | builds every layout listed in `cells/library.tcl` into `build/mag/` and every schematic, symbol and netlist into `build/xschem/` and `build/netlist/` |
 | `make signoff` | `make`, then `signoff run` on signoff/library.toml and signoff/clock4m.toml |
-| `make test` | the tcltests in `tests/`, ending on a line `N passed, N failed` |
-| `make check-guards` | the guard ring check on every built layout |
+| `make test` | the tcltests in `tests/`, ending on a line `N passed, N failed, N listed misses`; a listed miss is a failing case kept in `tests/misses` with its reason |
+| `make check-guards` | the guard ring check on every built layout, blocks read through their subcells |
 | `make committed-views` | rewrites the views in `xschem/` of the cells that blocks use |
+| `make sweep SEED=n COUNT=k` | a score of the generators: k random valid parameter sets of each, built and put through signoff's drawn checks; not run by CI |
+| `make pictures` | a PNG of one gallery cell of each generator in `doc/pictures/`, drawn with `klayout -zz` |
 
 ## Sign-off
 
