@@ -5,11 +5,11 @@ ifndef HOME
 export HOME := $(CURDIR)/build/home
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELL_LISTS = cells/library.tcl
+CELL_LISTS = cells/library.tcl cells/clock4m.tcl
 
-.PHONY: all layouts views netlists committed-views signoff check-guards test sweep pictures
+.PHONY: all layouts views netlists benches committed-views signoff check-guards test sweep pictures drift-rtc reference
 
-all: layouts netlists
+all: layouts netlists benches
 
 layouts:
 	rm -rf build/mag
@@ -20,13 +20,29 @@ layouts:
 views:
 	rm -rf build/xschem
 	tclsh tools/build_views.tcl build/xschem $(CELL_LISTS) > /dev/null
+	tclsh blocks/clock4m/reference.tcl build/xschem
 
 netlists: views
 	rm -rf build/netlist
 	PDK_ROOT=$(PDK_ROOT) tools/netlist.sh build/xschem build/netlist
 
+# testbenches: every blocks/*/benches/*_tb.sch netlisted into build/benches/NAME.sp
+BENCHES = $(wildcard blocks/*/benches/*_tb.sch)
+benches: views
+	rm -rf build/benches
+	mkdir -p build/benches build/xschem-home/.xschem
+	for tb in $(BENCHES); do \
+		name=$$(basename $$tb _tb.sch); \
+		HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+			--tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem" \
+			-o build/benches -N $$name.sp $$tb > build/benches/$$name.log 2>&1; \
+		grep -q "^\.end" build/benches/$$name.sp 2>/dev/null || { echo "benches: xschem wrote no deck for $$tb"; exit 1; }; \
+		! grep -q "IS MISSING" build/benches/$$name.sp || { echo "benches: $$tb uses a symbol that xschem cannot find"; exit 1; }; \
+	done
+
 committed-views:
 	tclsh tools/build_views.tcl -committed xschem $(CELL_LISTS)
+	tclsh blocks/clock4m/reference.tcl xschem
 
 signoff: all
 	status=0; \
@@ -47,8 +63,8 @@ sweep:
 	tclsh tools/sweep.tcl $(SEED) $(COUNT)
 
 # one gallery cell of each generator, drawn into doc/pictures/GENERATOR.png
-PICTURES = device_n_w2l1_f4_d_de26da guard_n_6x4_w0p41_VDD_c_1e3915 mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936 \
-	pair_n_w4l2_u4_abba_s_e25578 triode_p_w1l4_s2p2_d_7b9849 resistor_w0p35_l10_s4_4ce3a7 \
+PICTURES = device_n_w2l1_f4_d_de26da guard_n_6x4_w0p41_vdd_c_8f62d4 mirror_n_w2l4_u2_r1x4_ss1xs2_1f6848 \
+	pair_n_w4l2_u4_abba_s_56e2af triode_p_w1l4_s2p2_d_7b9849 resistor_w0p35_l10_s4_4ce3a7 \
 	mimcap_w4_3x3_d_9607e9
 pictures: layouts
 	ARLO_GDS="$(PICTURES)" $(MAGIC) tools/write_gds.tcl > build/gds.log 2>&1 || { cat build/gds.log; exit 1; }
@@ -57,3 +73,12 @@ pictures: layouts
 		klayout -zz -r tools/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/pictures/$${cell%%_*}.png \
 			-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done
+
+# the clock4m reference at every corner and crossing, as the kit's models simulate it
+reference: all
+	signoff sim signoff/reference.toml reference --schematic
+
+# the same with the combined library's resistor coefficients restored; until the block's
+# temperature bench exists this runs the reference bench
+drift-rtc: all
+	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/reference.toml reference reference

@@ -16,7 +16,7 @@ set cells {
     {pair {device nfet_01v8_lvt w 4 l 2 units 4 sources split} gallery}
     {pair {device pfet_01v8_lvt w 2 l 1 units 2} gallery}
     {pair {device pfet_01v8_lvt w 1 l 0.5 units 3 pattern abab} gallery}
-    {resistor {w 1.41 length 20} gallery}
+    {resistor {w 1.41 length 20} block}
     {resistor {w 0.35 length 10 segments 4} gallery}
     {resistor {w 0.69 length 4 segments 3} gallery}
     {resistor {w 2.85 length 8 segments 2} gallery}
@@ -25,7 +25,7 @@ set cells {
     {mimcap {w 7 columns 4 rows 5} gallery}
     {mimcap {w 4 columns 3 rows 3 dummies 1} gallery}
     {mimcap {w 2 columns 2} gallery}
-    {triode {device nfet_01v8_lvt w 1 l 8} gallery}
+    {triode {device nfet_01v8_lvt w 1 l 8} block}
     {triode {device nfet_01v8_lvt w 0.42 l 8 series 4} gallery}
     {triode {device nfet_01v8_lvt w 0.42 l 8 parallel 4} gallery}
     {triode {device pfet_01v8_lvt w 1 l 4 series 2 parallel 2 dummies 1} gallery}

@@ -3,7 +3,7 @@ The arlo cell library
 
 The ``arlo`` package draws SKY130 analog cells in Magic with seven generators: ``device``, ``guard``, ``mirror``, ``pair``, ``triode``, ``resistor`` and ``mimcap``. Each generator is one procedure in one file of ``generators/``, takes its parameters as a Tcl dict, and writes exactly one cell to ``build/mag/CELL.mag``. The view writer (``arlo::write_views``) reads the same dict in separate code and writes the xschem symbol and schematic to ``build/xschem/``, which xschem netlists headless into ``build/netlist/CELL.spice`` for LVS and simulation.
 
-A cell's name is a readable part followed by six hexadecimal digits, the CRC-32 of the whole normalised parameter dict (defaults filled in, lengths in nm, the generator's name included). The readable part gives the generator, the device type and the main sizes (``mirror_n_w2l4_u2_r1x4_sS1xS2``), but net names may contain the characters that separate its fields, so only the checksum tells two cells apart. Equal names therefore mean equal cells, with one exception that the tools catch: both build tools stop with an error when two entries of one build give the same name with different parameters, and build a cell listed twice with equal parameters once.
+A cell's name is a readable part followed by six hexadecimal digits, the CRC-32 of the normalised parameter dict (lengths in nm, the generator's name included) without the keys that stand at their defaults, so that a key added to a generator later does not rename the cells drawn before it. The readable part gives the generator, the device type and the main sizes (``mirror_n_w2l4_u2_r1x4_ss1xs2``), but net names may contain the characters that separate its fields, so only the checksum tells two cells apart. The name is in lower case, because ngspice in the HSPICE-compatible mode that ``signoff`` runs it in matches subcircuit names by case. Equal names therefore mean equal cells, with one exception that the tools catch: both build tools stop with an error when two entries of one build give the same name with different parameters, and build a cell listed twice with equal parameters once.
 
 The package is loaded inside Magic::
 
@@ -14,7 +14,7 @@ with ``lappend auto_path generators; package require arlo`` in the script, after
 Conventions
 -----------
 
-Lengths are given in um and are converted to integer nanometres, so a value must lie on the 5 nm grid (0.35 and 0.69 are accepted, 0.352 is refused). Only ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` may be drawn as MOS devices, with or without the ``sky130_fd_pr__`` prefix. L must be at least 0.35 um and a finger W at least 0.42 um, which is the narrowest model bin. Both are limited to 100 um.
+Lengths are given in um and are converted to integer nanometres, so a value must lie on the 5 nm grid (0.35 and 0.69 are accepted, 0.352 is refused). Only ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` may be drawn as MOS devices, with or without the ``sky130_fd_pr__`` prefix. L must be at least 0.35 um and at most 20 um, because the lvt models are binned up to 20.2 um and ngspice finds no model for a longer device. A finger W must be at least 0.42 um, the narrowest model bin, and at most 100 um.
 
 Every MOS cell sits inside a guard ring drawn by the guard ring code: a p-tap ring around nfets and an n-well with an n-tap ring around pfets. The substrate is VSS, so an nfet's body and a p ring are always on VSS. A pfet's body and an n ring are on VDD by default, or on a positive rail named by ``bulk`` (such as VR for the clock's ring), which must not be VSS or the name of another port of the cell. The bulk net is a port of every MOS cell.
 
@@ -55,7 +55,7 @@ One MOS transistor as a row of fingers with shared diffusion. Source and drain c
      - VSS or VDD
      - net of the guard ring and body; VSS for an nfet, VDD or another positive rail for a pfet
 
-Ports, in symbol and layout order: ``D``, ``G``, ``S`` and the bulk net. The readable part of the name is ``device_n_w2l1_f4_d`` for an nfet of 2 um fingers, L = 1 um, four fingers and dummies, with ``_bNET`` added for a bulk other than VSS or VDD. A pfet body named ``D``, ``G`` or ``S`` is refused.
+Ports, in symbol and layout order: ``D``, ``G``, ``S`` and the bulk net. The readable part of the name is ``device_n_w2l1_f4_d`` for an nfet of 2 um fingers, L = 1 um, four fingers and dummies, with ``_b`` and the net added for a bulk other than VSS or VDD. A pfet body named ``D``, ``G`` or ``S`` is refused.
 
 guard
 -----
@@ -135,9 +135,9 @@ Placement follows the unit counts. When every entry has an even count, the units
 
 The schematic writes each entry as copies (``mult``) of one unit finger, as the layout draws it, and the dummies as copies of one finger on the bulk net. A single kit device of several fingers is a different device to the kit's models: in an ngspice run of the mirror bench on the earlier schematic form, the 1:1 mirror drawn as W = 4 um, nf = 2, L = 1 um failed the BSIM4 parameter check (a negative pclm in the selected bin) and the run stopped. LVS merges the copies, so it compares each entry's total width.
 
-The netlists are written in xschem's simulation format, which gives each kit device both ``m`` and ``mult`` equal to its copy count. The kit divides a device's threshold offset by the square root of W L mult, so ``mult`` makes the copies of an entry average their offsets as separate devices do. xschem's LVS format writes ``m`` alone, and then every copy of an entry shares one random draw, which overstates the entry's mismatch by the square root of its copy count. The same netlists serve LVS: ``signoff``'s LVS passed on all 11 gallery cells with them, and in a separate run netgen 1.5.321 with the kit's set-up file (``sky130A_setup.tcl``) read the simulation-format netlist of ``mirror_n_w2l1_u2_r1x1_04e446`` beside Magic's extraction of its layout, counted 16 devices on each side (so ``m`` and ``mult`` did not multiply twice) and reported that the circuits match uniquely.
+The netlists are written in xschem's simulation format, which gives each kit device both ``m`` and ``mult`` equal to its copy count. The kit divides a device's threshold offset by the square root of W L mult, so ``mult`` makes the copies of an entry average their offsets as separate devices do. xschem's LVS format writes ``m`` alone, and then every copy of an entry shares one random draw, which overstates the entry's mismatch by the square root of its copy count. The same netlists serve LVS: ``signoff``'s LVS passed on all 11 gallery cells with them, and in a separate run netgen 1.5.321 with the kit's set-up file (``sky130A_setup.tcl``) read the simulation-format netlist of ``mirror_n_w2l1_u2_r1x1_d2512a`` beside Magic's extraction of its layout, counted 16 devices on each side (so ``m`` and ``mult`` did not multiply twice) and reported that the circuits match uniquely.
 
-Ports, in symbol and layout order: ``G``, then ``D2`` and so on for each entry that is not the diode, then each source net that differs from the bulk net, then the bulk net. The readable part of the name lists the unit size, the units, the ratio and the sources (``mirror_n_w2l4_u2_r1x4_sS1xS2``), with ``_gN`` added when entry N is the diode.
+Ports, in symbol and layout order: ``G``, then ``D2`` and so on for each entry that is not the diode, then each source net that differs from the bulk net, then the bulk net. The readable part of the name lists the unit size, the units, the ratio and the sources (``mirror_n_w2l4_u2_r1x4_ss1xs2``), with ``_gN`` added when entry N is the diode and ``_dr`` for a driven mirror.
 
 pair
 ----
@@ -265,52 +265,52 @@ Gallery
    * - cell
      - generator
      - use
-   * - ``device_n_w1l0p5_f1_e54859``
+   * - ``device_n_w1l0p5_f1_027eb0``
      - device
      - block
    * - ``device_n_w2l1_f4_d_de26da``
      - device
      - gallery
-   * - ``device_p_w2l0p5_f1_bVR_1709fd``
+   * - ``device_p_w2l0p5_f1_bvr_470ff8``
      - device
      - block
    * - ``device_p_w2l1_f4_d_f5ba53``
      - device
      - gallery
-   * - ``guard_p_6x4_w0p41_VSS_c_6cc1b2``
+   * - ``guard_p_6x4_w0p41_vss_c_ddfa66``
      - guard
      - gallery
-   * - ``guard_n_6x4_w0p41_VDD_c_1e3915``
+   * - ``guard_n_6x4_w0p41_vdd_c_8f62d4``
      - guard
      - gallery
-   * - ``mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936``
+   * - ``mirror_n_w2l4_u2_r1x4_ss1xs2_1f6848``
      - mirror (the PTDC pair)
      - block
-   * - ``mirror_n_w2l1_u2_r1x1_04e446``
+   * - ``mirror_n_w2l1_u2_r1x1_d2512a``
      - mirror
      - gallery
-   * - ``mirror_p_w2l4_u2_r1x1_sVDD_bc5804``
+   * - ``mirror_p_w2l4_u2_r1x1_svdd_8d28f4``
      - mirror
      - block
-   * - ``mirror_p_w2l4_u2_r1x1x2_sVDD_2c0528``
+   * - ``mirror_p_w2l4_u2_r1x1x2_svdd_5205d5``
      - mirror (reference and summing)
      - block
-   * - ``mirror_n_w1l1_u2_r1x1x1x1x1x1x1_65a2a6``
+   * - ``mirror_n_w1l1_u2_r1x1x1x1x1x1x1_c53f03``
      - mirror (seven entries)
      - gallery
-   * - ``pair_n_w2l1_u2_abba_c_f2667b``
+   * - ``pair_n_w2l1_u2_abba_c_dc4a91``
      - pair
      - gallery
-   * - ``pair_n_w4l2_u4_abba_s_e25578``
+   * - ``pair_n_w4l2_u4_abba_s_56e2af``
      - pair
      - gallery
-   * - ``pair_p_w2l1_u2_abba_c_6348d8``
+   * - ``pair_p_w2l1_u2_abba_c_8c1ede``
      - pair
      - gallery
-   * - ``pair_p_w1l0p5_u3_abab_c_6c56d0``
+   * - ``pair_p_w1l0p5_u3_abab_c_281508``
      - pair
      - gallery
-   * - ``resistor_w1p41_l20_b4012d``
+   * - ``resistor_w1p41_l20_c04048``
      - resistor
      - gallery
    * - ``resistor_w0p35_l10_s4_4ce3a7``
@@ -322,28 +322,28 @@ Gallery
    * - ``resistor_w2p85_l8_s2_373e0e``
      - resistor
      - gallery
-   * - ``resistor_w5p73_l12_13ba1c``
+   * - ``resistor_w5p73_l12_2060f5``
      - resistor
      - gallery
-   * - ``mimcap_w7_1x1_9b52cf``
+   * - ``mimcap_w7_1x1_dbc236``
      - mimcap
      - gallery
-   * - ``mimcap_w7_4x5_e786c0``
+   * - ``mimcap_w7_4x5_832a1b``
      - mimcap
      - gallery
    * - ``mimcap_w4_3x3_d_9607e9``
      - mimcap
      - gallery
-   * - ``mimcap_w2_2x1_a814ae``
+   * - ``mimcap_w2_2x1_2a834e``
      - mimcap
      - gallery
-   * - ``triode_n_w1l8_s1p1_7130fe``
+   * - ``triode_n_w1l8_s1p1_a55555``
      - triode
      - gallery
-   * - ``triode_n_w0p42l8_s4p1_5b22ed``
+   * - ``triode_n_w0p42l8_s4p1_129132``
      - triode
      - gallery
-   * - ``triode_n_w0p42l8_s1p4_3ad05c``
+   * - ``triode_n_w0p42l8_s1p4_a839cc``
      - triode
      - gallery
    * - ``triode_p_w1l4_s2p2_d_7b9849``
@@ -535,13 +535,13 @@ Pictures
    * - device (``device_n_w2l1_f4_d_de26da``)
      - .. image:: pictures/device.png
           :width: 400px
-   * - guard (``guard_n_6x4_w0p41_VDD_c_1e3915``)
+   * - guard (``guard_n_6x4_w0p41_vdd_c_8f62d4``)
      - .. image:: pictures/guard.png
           :width: 400px
-   * - mirror (``mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936``)
+   * - mirror (``mirror_n_w2l4_u2_r1x4_ss1xs2_1f6848``)
      - .. image:: pictures/mirror.png
           :width: 400px
-   * - pair (``pair_n_w4l2_u4_abba_s_e25578``)
+   * - pair (``pair_n_w4l2_u4_abba_s_56e2af``)
      - .. image:: pictures/pair.png
           :width: 400px
    * - triode (``triode_p_w1l4_s2p2_d_7b9849``)

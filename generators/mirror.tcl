@@ -9,6 +9,7 @@ namespace eval arlo {
         {units int 1}
         {sources nets {}}
         {diode count 1}
+        {driven bool 0}
         {dummies bool 1}
         {bulk net {}}
     }
@@ -17,6 +18,7 @@ namespace eval arlo {
 
 proc arlo::mirror_defaults {params} {
     variable mirror_bounds
+    set given $params
     set params [check_params mirror $params $arlo::mirror_spec]
     check_mos_size mirror [dict get $params w] [dict get $params l]
     set ratio [dict get $params ratio]
@@ -45,7 +47,14 @@ proc arlo::mirror_defaults {params} {
     }
     dict set params sources $sources
     set diode [dict get $params diode]
-    if {$diode < 1 || $diode > $entries} {
+    if {[dict get $params driven]} {
+        # every drain stays separate and G is driven from outside, as through a cascode
+        if {[dict exists $given diode]} {
+            refuse mirror diode "names a diode entry, but a driven mirror has none"
+        }
+        set diode 0
+        dict set params diode 0
+    } elseif {$diode < 1 || $diode > $entries} {
         refuse mirror diode "is $diode, but the entries are numbered 1 to $entries"
     }
     set drains [list G]
@@ -73,7 +82,11 @@ proc arlo::mirror_readable {params} {
     } elseif {[lindex $sources 0] ne "S"} {
         append name _s[lindex $sources 0]
     }
-    if {[dict get $params diode] != 1} {append name _g[dict get $params diode]}
+    if {[dict get $params driven]} {
+        append name _dr
+    } elseif {[dict get $params diode] != 1} {
+        append name _g[dict get $params diode]
+    }
     if {![dict get $params dummies]} {append name _nd}
     if {[dict get $params bulk] ni {VSS VDD}} {append name _b[dict get $params bulk]}
     return $name

@@ -111,86 +111,104 @@ proc arlo::check_params {generator params spec} {
     foreach entry $spec {
         lassign $entry key kind default
         if {[dict exists $params $key]} {
-            set value [dict get $params $key]
+            dict set result $key [param_value $generator $entry [dict get $params $key] 1]
         } elseif {$default eq "-"} {
             refuse $generator $key "is missing"
         } else {
-            set value $default
+            dict set result $key [param_value $generator $entry $default 0]
         }
-        switch -- $kind {
-            length {set value [nm $generator $key $value]}
-            int {set value [positive_int $generator $key $value]}
-            count {set value [count $generator $key $value]}
-            model {set value [mos_model $generator $key $value]}
-            net {
-                if {$value ne "" || [dict exists $params $key]} {
-                    set value [net_name $generator $key $value]
-                }
-            }
-            bool {
-                if {![string is boolean -strict $value]} {
-                    refuse $generator $key "is '$value', not 0 or 1"
-                }
-                set value [expr {$value ? 1 : 0}]
-            }
-            ints {
-                if {[catch {llength $value} size] || $size < 1} {
-                    refuse $generator $key "is '$value', not a list of whole numbers"
-                }
-                set list {}
-                foreach item $value {
-                    lappend list [positive_int $generator $key $item]
-                }
-                set value $list
-            }
-            nets {
-                if {$value eq "" && ![dict exists $params $key]} {
-                    dict set result $key {}
-                    continue
-                }
-                if {[catch {llength $value} size] || $size < 1} {
-                    refuse $generator $key "is '$value', not a list of net names"
-                }
-                foreach item $value {
-                    net_name $generator $key $item
-                }
-            }
-            box {
-                if {[catch {llength $value} size] || $size != 4} {
-                    refuse $generator $key "is '$value', not four lengths in um"
-                }
-                set list {}
-                foreach item $value {
-                    lappend list [nm $generator $key $item 1]
-                }
-                lassign $list x0 y0 x1 y1
-                if {$x1 <= $x0 || $y1 <= $y0} {
-                    refuse $generator $key "is '$value', not a box of positive size"
-                }
-                set value $list
-            }
-            enum {
-                set choices [lindex $entry 3]
-                if {$value ni $choices} {
-                    refuse $generator $key "is '$value', not one of [join $choices {, }]"
-                }
-            }
-            default {
-                error "arlo: unknown parameter kind $kind"
-            }
-        }
-        dict set result $key $value
     }
     return $result
 }
 
-# limits on MOS sizes: no model bin under 0.42 um wide or 0.35 um long at 1.2 V in this library
+# one value of a key in its normalised form; given is false for a default
+proc arlo::param_value {generator entry value given} {
+    lassign $entry key kind
+    switch -- $kind {
+        length {set value [nm $generator $key $value]}
+        int {set value [positive_int $generator $key $value]}
+        count {set value [count $generator $key $value]}
+        model {set value [mos_model $generator $key $value]}
+        net {
+            if {$value ne "" || $given} {
+                set value [net_name $generator $key $value]
+            }
+        }
+        bool {
+            if {![string is boolean -strict $value]} {
+                refuse $generator $key "is '$value', not 0 or 1"
+            }
+            set value [expr {$value ? 1 : 0}]
+        }
+        ints {
+            if {[catch {llength $value} size] || $size < 1} {
+                refuse $generator $key "is '$value', not a list of whole numbers"
+            }
+            set list {}
+            foreach item $value {
+                lappend list [positive_int $generator $key $item]
+            }
+            set value $list
+        }
+        nets {
+            if {$value eq "" && !$given} {
+                return {}
+            }
+            if {[catch {llength $value} size] || $size < 1} {
+                refuse $generator $key "is '$value', not a list of net names"
+            }
+            foreach item $value {
+                net_name $generator $key $item
+            }
+        }
+        box {
+            if {[catch {llength $value} size] || $size != 4} {
+                refuse $generator $key "is '$value', not four lengths in um"
+            }
+            set list {}
+            foreach item $value {
+                lappend list [nm $generator $key $item 1]
+            }
+            lassign $list x0 y0 x1 y1
+            if {$x1 <= $x0 || $y1 <= $y0} {
+                refuse $generator $key "is '$value', not a box of positive size"
+            }
+            set value $list
+        }
+        enum {
+            set choices [lindex $entry 3]
+            if {$value ni $choices} {
+                refuse $generator $key "is '$value', not one of [join $choices {, }]"
+            }
+        }
+        default {
+            error "arlo: unknown parameter kind $kind"
+        }
+    }
+    return $value
+}
+
+# the normalised default of each key that has one, for the cell name
+proc arlo::spec_defaults {generator spec} {
+    set defaults {}
+    foreach entry $spec {
+        lassign $entry key kind default
+        if {$default ni {- {}}} {
+            dict set defaults $key [param_value $generator $entry $default 0]
+        }
+    }
+    return $defaults
+}
+
+# limits on MOS sizes: no model bin under 0.42 um wide, and none over 20 um long; 0.35 um is
+# the library's own shortest L
 proc arlo::check_mos_size {generator w l} {
     if {$l < 350} {
         refuse $generator l "is [um $l] um, under the library's minimum of 0.35 um"
     }
-    if {$l > 100000} {
-        refuse $generator l "is [um $l] um, over the model's maximum of 100 um"
+    # the lvt models are binned up to L = 20.2 um; a longer device has no model in ngspice
+    if {$l > 20000} {
+        refuse $generator l "is [um $l] um, over the 20 um that the lvt models cover"
     }
     if {$w < 420} {
         refuse $generator w "is [um $w] um, under the minimum finger width of 0.42 um (no model bin)"
@@ -235,17 +253,25 @@ proc arlo::checksum {text} {
     return [format %06x [expr {[zlib crc32 $text] & 0xffffff}]]
 }
 
-# the cell name and normalised dict of a parameter dict; the name is a readable part
-# and the checksum of the whole normalised dict, so that two names are equal only for equal cells
+# the cell name and normalised dict of a parameter dict; the name is a readable part and
+# the checksum of the normalised dict without the keys at their defaults, so that two names
+# are equal only for equal cells
 proc arlo::identify {generator params} {
     variable generators
     if {$generator ni $generators} {
         error "arlo: unknown generator '$generator' (known: [join $generators {, }])"
     }
     set normal [${generator}_defaults $params]
+
+    # a key at its default is left out of the checksum, so that a key added to a generator
+    # later does not rename the cells drawn before it
+    set defaults [spec_defaults $generator [set ::arlo::${generator}_spec]]
     set text [list $generator]
     foreach key [lsort [dict keys $normal]] {
-        lappend text $key [dict get $normal $key]
+        set value [dict get $normal $key]
+        if {[dict exists $defaults $key] && [dict get $defaults $key] eq $value} continue
+        lappend text $key $value
     }
-    return [list [${generator}_readable $normal]_[checksum $text] $normal]
+    # lower case, because ngspice in its HSPICE-compatible mode matches subcircuit names by case
+    return [list [string tolower [${generator}_readable $normal]]_[checksum $text] $normal]
 }

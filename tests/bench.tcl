@@ -4,12 +4,20 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 # the deck after its title line, run at tt, 27 C and 1.2 V on the given cell netlists, in a
 # folder of its own; returns {failed figures output}, figures being every 'name = number'
-# line whose name starts with the prefix
+# line whose name starts with the prefix (any name with an empty prefix)
 proc run_bench {deck name prefix netlists} {
     global work
     set folder [file join $work $name]
     set channel [open $deck]
-    set body [lrange [split [read $channel] \n] 1 end]
+    set body {}
+    set inside 0
+    # the deck's own copies of cells are dropped, as signoff drops them, so that only the
+    # netlists given are simulated
+    foreach line [lrange [split [read $channel] \n] 1 end] {
+        if {[regexp -nocase {^\.subckt\s} $line]} {set inside 1}
+        if {!$inside} {lappend body $line}
+        if {[regexp -nocase {^\.ends} $line]} {set inside 0}
+    }
     close $channel
 
     set lines [list "* [file tail $deck], test $name" \

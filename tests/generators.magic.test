@@ -173,10 +173,15 @@ test refuse-count-3 {a diode index of 0 is refused} -body {
     refused mirror [dict replace $pair diode 0]
 } -result {refused diode}
 
+test refuse-driven-1 {a driven mirror has no diode entry, and naming one is refused} -body {
+    list [accepted mirror [dict replace $pair driven 1]] [refused mirror [dict replace $pair driven 1 diode 1]] \
+        [lrange [arlo::mirror_ports [arlo::mirror_defaults [dict replace $pair driven 1]]] 0 2]
+} -result {accepted {refused diode} {G D1 D2}}
+
 # lengths at the model's upper limit
 
-test refuse-long-1 {L of 100 um is accepted and 100.005 um refused} -body {
-    list [accepted device [dict replace $nfet l 100]] [refused device [dict replace $nfet l 100.005]]
+test refuse-long-1 {L of 20 um is accepted and 20.005 um refused, because the lvt models end at 20.2 um} -body {
+    list [accepted device [dict replace $nfet l 20]] [refused device [dict replace $nfet l 20.005]]
 } -result {accepted {refused l}}
 
 test refuse-long-2 {W of 100 um is accepted and 100.005 um refused} -body {

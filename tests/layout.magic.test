@@ -177,7 +177,8 @@ test ports-1 {the layout's ports come in the symbol's order} -body {
         guard {kind n box {0 0 6 4}} \
         mirror {device nfet_01v8_lvt w 2 l 4 ratio {1 4} units 2 sources {S1 S2}} \
         mirror {device pfet_01v8_lvt w 2 l 4 ratio {1 1 2} units 2 sources {VDD VDD VDD}} \
-        mirror {device nfet_01v8_lvt w 1 l 1 ratio {1 1 2} units 2 sources {A B VSS} diode 2}] {
+        mirror {device nfet_01v8_lvt w 1 l 1 ratio {1 1 2} units 2 sources {A B VSS} diode 2} \
+        mirror {device pfet_01v8_lvt w 4 l 4 ratio {1 1 1 1} units 2 sources {VDD VDD VDD VDD} driven 1}] {
         set cell [arlo::$generator $params]
         set symbol [lindex [arlo::netlist_of $generator $params] 1]
         set layout [extracted_ports $cell]

@@ -71,7 +71,7 @@ test mimcap-name-1 {the readable part gives the unit, the counts and the dummy r
 
 test mimcap-name-2 {the bench's cells are the gallery's dicts as the generator names them} -body {
     list [name_of {w 7}] [name_of {w 7 columns 4 rows 5}] [name_of $ring] [name_of {w 2 columns 2}]
-} -result {mimcap_w7_1x1_9b52cf mimcap_w7_4x5_e786c0 mimcap_w4_3x3_d_9607e9 mimcap_w2_2x1_a814ae}
+} -result {mimcap_w7_1x1_dbc236 mimcap_w7_4x5_832a1b mimcap_w4_3x3_d_9607e9 mimcap_w2_2x1_2a834e}
 
 test mimcap-netlist-1 {the schematic has the active units on TOP and BOT and every dummy on BOT} -body {
     list [lrange [arlo::netlist_of mimcap $ring] 1 2] [lrange [arlo::netlist_of mimcap {w 7 columns 4 rows 5}] 1 2]
@@ -287,7 +287,7 @@ test mimcap-bench-2 {stand-ins of 0.9 units, 19 of 20, a dummy on TOP and one of
 
 test mimcap-bench-3 {a missing cell gives no figure, and ngspice names it} -body {
     lassign [run_bench missing [file join $cases missing.spice]] failed figures output
-    list [dict size $figures] [string match "*unknown subckt*mimcap_w2_2x1_a814ae*" $output]
+    list [dict size $figures] [string match "*unknown subckt*mimcap_w2_2x1_2a834e*" $output]
 } -result {0 1}
 
 test mimcap-bench-4 {a capacitor line without a value gives no figure} -body {

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases mirror_bench]
-set work [file join [tcltest::temporaryDirectory] arlo-mirror-bench-[pid]]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] arlo-mirror-bench-[pid]]
 file delete -force $work
 file mkdir $work
 
@@ -12,11 +12,11 @@ set deck [file join $root cells benches mirror_ratio.sp]
 
 # schematic netlists of the benched mirrors, as the main job writes them
 set schematic [gallery_netlists]
-set nfets [list [file join $schematic mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936.spice] \
-    [file join $schematic mirror_n_w2l1_u2_r1x1_04e446.spice]]
-set others [list [file join $schematic mirror_p_w2l4_u2_r1x1_sVDD_bc5804.spice] \
-    [file join $schematic mirror_p_w2l4_u2_r1x1x2_sVDD_2c0528.spice] \
-    [file join $schematic mirror_n_w1l1_u2_r1x1x1x1x1x1x1_65a2a6.spice]]
+set nfets [list [file join $schematic mirror_n_w2l4_u2_r1x4_ss1xs2_1f6848.spice] \
+    [file join $schematic mirror_n_w2l1_u2_r1x1_d2512a.spice]]
+set others [list [file join $schematic mirror_p_w2l4_u2_r1x1_svdd_8d28f4.spice] \
+    [file join $schematic mirror_p_w2l4_u2_r1x1x2_svdd_5205d5.spice] \
+    [file join $schematic mirror_n_w1l1_u2_r1x1x1x1x1x1x1_c53f03.spice]]
 set from_schematic [run_bench $deck schematic ratio_error_ [concat $nfets $others]]
 set stand_ins [run_bench $deck ratio_3of4 ratio_error_ [list [file join $cases ratio_3of4.spice] [file join $cases others_sense.spice]]]
 
@@ -63,7 +63,7 @@ test schematic-3 {the long 1:4 mirror moves less with its drain than the short 1
 test missing-1 {a netlist without the 1:1 mirror gives no figures, and ngspice names the cell} {
     set run [run_bench $deck missing ratio_error_ [concat [list [file join $cases missing_mirror.spice]] $others]]
     list [catch {figure $run ratio_error_1x1_pct}] [catch {figure $run ratio_error_1x4_pct}] \
-        [string match "*unknown subckt:*mirror_n_w2l1_u2_r1x1_04e446*" [lindex $run 2]]
+        [string match "*unknown subckt:*mirror_n_w2l1_u2_r1x1_d2512a*" [lindex $run 2]]
 } {1 1 1}
 
 test garbled-1 {a garbled device line gives no figures, and ngspice stops on its syntax} {

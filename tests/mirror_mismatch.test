@@ -7,7 +7,7 @@ lappend auto_path [file join $root generators]
 package require arlo
 source [file join $root cells benches mismatch.tcl]
 
-set work [file join [tcltest::temporaryDirectory] arlo-mismatch-[pid]]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] arlo-mismatch-[pid]]
 file delete -force $work
 file mkdir $work
 

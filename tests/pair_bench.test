@@ -3,15 +3,15 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases pair_bench]
-set work [file join [tcltest::temporaryDirectory] arlo-pair-bench-[pid]]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] arlo-pair-bench-[pid]]
 file delete -force $work
 file mkdir $work
 source [file join $root tests bench.tcl]
 set deck [file join $root cells benches pair_offset.sp]
 
 set schematic [gallery_netlists]
-set pairs [lmap cell {pair_n_w2l1_u2_abba_c_f2667b pair_n_w4l2_u4_abba_s_e25578
-    pair_p_w2l1_u2_abba_c_6348d8 pair_p_w1l0p5_u3_abab_c_6c56d0} {file join $schematic $cell.spice}]
+set pairs [lmap cell {pair_n_w2l1_u2_abba_c_dc4a91 pair_n_w4l2_u4_abba_s_56e2af
+    pair_p_w2l1_u2_abba_c_8c1ede pair_p_w1l0p5_u3_abab_c_281508} {file join $schematic $cell.spice}]
 set from_schematic [run_bench $deck schematic pair_offset_ $pairs]
 set stand_ins [run_bench $deck offset_10mv pair_offset_ [list [file join $cases offset_10mv.spice]]]
 
@@ -34,7 +34,7 @@ test offset-schematic-1 {the schematic pairs have no offset at equal currents} {
 test offset-missing-1 {a netlist without one pair gives no figures, and ngspice names the cell} {
     set run [run_bench $deck missing pair_offset_ [lrange $pairs 0 2]]
     list [catch {figure $run pair_offset_n1_mv}] \
-        [string match "*unknown subckt:*pair_p_w1l0p5_u3_abab_c_6c56d0*" [lindex $run 2]]
+        [string match "*unknown subckt:*pair_p_w1l0p5_u3_abab_c_281508*" [lindex $run 2]]
 } {1 1}
 
 file delete -force $work

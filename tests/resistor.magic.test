@@ -73,7 +73,7 @@ test name-1 {one dict in another order or with its default spelled out keeps its
     set b [lindex [arlo::identify resistor {length 20.0 segments 1 w 1.410}] 0]
     set c [lindex [arlo::identify resistor {w 1.41 length 10 segments 2}] 0]
     list [expr {$a eq $b}] [expr {$a ne $c}] $a
-} -result {1 1 resistor_w1p41_l20_b4012d}
+} -result {1 1 resistor_w1p41_l20_c04048}
 
 # layout
 
@@ -303,7 +303,7 @@ test bench-2 {stand-ins off their drawn value read the hand errors with their si
 test bench-3 {a netlist without one cell gives no figures, and ngspice names the cell} -body {
     set run [run_bench missing [list [file join $cases missing.spice]]]
     list [catch {figure $run resistor_error_w1p41_l20_pct}] [catch {figure $run resistor_error_w0p35_l10_s4_pct}] \
-        [string match "*resistor_w1p41_l20_b4012d*" [lindex $run 2]]
+        [string match "*resistor_w1p41_l20_c04048*" [lindex $run 2]]
 } -result {1 1 1}
 
 test bench-4 {a garbled device line gives no figures} -body {

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases tools]
-set work [file join [tcltest::temporaryDirectory] arlo-tools-[pid]]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] arlo-tools-[pid]]
 file delete -force $work
 file mkdir $work
 
@@ -39,7 +39,7 @@ proc views {name list} {
 
 test layouts-1 {a list of one cell builds that cell} {
     layouts good [file join $cases one_cell.tcl]
-} {0 device_n_w1l0p5_f1_e54859.mag}
+} {0 device_n_w1l0p5_f1_027eb0.mag}
 
 test layouts-2 {a refused cell fails the whole build, naming the parameter} {
     list [lindex [layouts short [file join $cases short_gate.tcl]] 0] \
@@ -67,16 +67,16 @@ test layouts-6 {a list file that does not exist fails} {
 
 test layouts-7 {two different cells under one name fail the build, naming the cell} {
     list {*}[layouts same_name [file join $cases same_name.tcl]] \
-        [string match "*cell mirror_n_w1l1_u2_r1x1_sAxBxC_000000 is listed twice with different parameters*" $::last_output]
+        [string match "*cell mirror_n_w1l1_u2_r1x1_saxbxc_000000 is listed twice with different parameters*" $::last_output]
 } {1 {} 1}
 
 test layouts-8 {one cell listed twice is built once} {
     list {*}[layouts twice [file join $cases listed_twice.tcl]] [regexp -all {(?n)^built } $::last_output]
-} {0 device_n_w1l0p5_f1_e54859.mag 1}
+} {0 device_n_w1l0p5_f1_027eb0.mag 1}
 
 test views-1 {the view writer writes the listed cell} {
     views views_good [file join $cases one_cell.tcl]
-} {0 device_n_w1l0p5_f1_e54859.sch}
+} {0 device_n_w1l0p5_f1_027eb0.sch}
 
 test views-2 {the view writer fails on a refused cell, naming the parameter} {
     list {*}[views views_short [file join $cases short_gate.tcl]] \
@@ -92,7 +92,7 @@ test views-3 {the view writer fails on an empty or garbled list} {
 
 test views-4 {the view writer fails on two different cells under one name} {
     list {*}[views views_same [file join $cases same_name.tcl]] \
-        [string match "*cell mirror_n_w1l1_u2_r1x1_sAxBxC_000000 is listed twice with different parameters*" $::last_output]
+        [string match "*cell mirror_n_w1l1_u2_r1x1_saxbxc_000000 is listed twice with different parameters*" $::last_output]
 } {1 {} 1}
 
 test views-5 {the view writer fails on an unknown generator, naming it} {

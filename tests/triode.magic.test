@@ -42,8 +42,8 @@ test size-2 {unit W of 0.42 um is accepted and 0.415 um refused} -body {
     list [accepted triode [dict replace $pfet w 0.42]] [refused triode [dict replace $pfet w 0.415]]
 } -result {accepted {refused w}}
 
-test size-3 {L of 100 um is accepted and 100.005 um refused} -body {
-    list [accepted triode [dict replace $nfet l 100]] [refused triode [dict replace $nfet l 100.005]]
+test size-3 {L of 20 um is accepted and 20.005 um refused, because the lvt models end at 20.2 um} -body {
+    list [accepted triode [dict replace $nfet l 20]] [refused triode [dict replace $nfet l 20.005]]
 } -result {accepted {refused l}}
 
 test size-4 {W of 100 um is accepted and 100.005 um refused} -body {
@@ -307,7 +307,7 @@ test value-5 {each box slope of the bench is its unit's from three separate runs
 test bench-1 {a netlist without one cell gives no figures, and ngspice names the cell} -body {
     set run [run_bench missing [lrange $netlists 1 end]]
     list [catch {figure $run triode_r_n1l8_kohm}] [catch {figure $run triode_r_n042s4_kohm}] \
-        [string match "*unknown subckt*triode_n_w1l8_s1p1_7130fe*" [lindex $run 2]]
+        [string match "*unknown subckt*triode_n_w1l8_s1p1_a55555*" [lindex $run 2]]
 } -result {1 1 1}
 
 test bench-2 {a garbled device line gives no figures} -body {

@@ -1,5 +1,6 @@
 #!/bin/sh
-# netlist every schematic in a folder with xschem, for LVS and simulation
+# netlist every schematic in a folder with xschem, for LVS and simulation; a block's
+# schematic finds the symbols of its cells in the same folder
 set -eu
 src=$1
 out=$2
@@ -18,10 +19,14 @@ for sch in "$src"/*.sch; do
     cell=$(basename "$sch" .sch)
     rm -f "$out/$cell.spice"
     HOME=$home xschem -n -s -q -x --rcfile "$rcfile" \
-        --tcl "set top_is_subckt 1; set undo_type memory" \
+        --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(cd "$src" && pwd)" \
         -o "$out" -N "$cell.spice" "$sch" > "$out/$cell.xschem.log" 2>&1 || true
     if ! grep -q "^\.subckt $cell " "$out/$cell.spice" 2>/dev/null; then
         echo "netlist: xschem wrote no subcircuit for $cell (see $out/$cell.xschem.log)" >&2
+        exit 1
+    fi
+    if grep -q "IS MISSING" "$out/$cell.spice"; then
+        echo "netlist: $cell uses a symbol that xschem cannot find: $(grep -m1 'IS MISSING' "$out/$cell.spice")" >&2
         exit 1
     fi
     count=$((count + 1))

@@ -14,11 +14,11 @@ Vtop top 0 dc 0 ac 1
 
 * load unit, W = 7 um
 Vb7 b7 0 0
-X7 top b7 mimcap_w7_1x1_9b52cf
+X7 top b7 mimcap_w7_1x1_dbc236
 
 * decoupling, 4 by 5 units of 7 um
 Vb7x20 b7x20 0 0
-X7x20 top b7x20 mimcap_w7_4x5_e786c0
+X7x20 top b7x20 mimcap_w7_4x5_832a1b
 
 * 3 by 3 units of 4 um inside a ring of dummies
 Vb4x9d b4x9d 0 0
@@ -26,7 +26,7 @@ X4x9d top b4x9d mimcap_w4_3x3_d_9607e9
 
 * two units of the smallest size, 2 um
 Vb2x2 b2x2 0 0
-X2x2 top b2x2 mimcap_w2_2x1_a814ae
+X2x2 top b2x2 mimcap_w2_2x1_2a834e
 
 .control
 set num_threads=1

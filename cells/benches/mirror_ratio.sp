@@ -10,38 +10,38 @@ Emid mid 0 vdd 0 0.5
 
 * split-source nfet 1:4, L = 4 um
 Iq vdd gq 2u
-Xq gq dq vss vss vss mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936
+Xq gq dq vss vss vss mirror_n_w2l4_u2_r1x4_ss1xs2_1f6848
 Eq hq 0 gq 0 1
 Vq hq dq 0
 Iqm vdd gqm 2u
-Xqm gqm dqm vss vss vss mirror_n_w2l4_u2_r1x4_sS1xS2_5cc936
+Xqm gqm dqm vss vss vss mirror_n_w2l4_u2_r1x4_ss1xs2_1f6848
 Vqm mid dqm 0
 
 * nfet 1:1, L = 1 um
 Iu vdd gu 2u
-Xu gu du vss vss mirror_n_w2l1_u2_r1x1_04e446
+Xu gu du vss vss mirror_n_w2l1_u2_r1x1_d2512a
 Eu hu 0 gu 0 1
 Vu hu du 0
 Ium vdd gum 2u
-Xum gum dum vss vss mirror_n_w2l1_u2_r1x1_04e446
+Xum gum dum vss vss mirror_n_w2l1_u2_r1x1_d2512a
 Vum mid dum 0
 
 * pfet 1:1, L = 4 um; the outputs source current into the measuring sources
 Ip gp vss 2u
-Xp gp dp vdd mirror_p_w2l4_u2_r1x1_sVDD_bc5804
+Xp gp dp vdd mirror_p_w2l4_u2_r1x1_svdd_8d28f4
 Ep hp 0 gp 0 1
 Vp dp hp 0
 
 * pfet 1:1:2, L = 4 um
 It gt vss 2u
-Xt gt dt2 dt3 vdd mirror_p_w2l4_u2_r1x1x2_sVDD_2c0528
+Xt gt dt2 dt3 vdd mirror_p_w2l4_u2_r1x1x2_svdd_5205d5
 Et ht 0 gt 0 1
 Vt2 dt2 ht 0
 Vt3 dt3 ht 0
 
 * nfet with seven entries, W = 1 um, L = 1 um
 Is vdd gs 2u
-Xs gs ds2 ds3 ds4 ds5 ds6 ds7 vss vss mirror_n_w1l1_u2_r1x1x1x1x1x1x1_65a2a6
+Xs gs ds2 ds3 ds4 ds5 ds6 ds7 vss vss mirror_n_w1l1_u2_r1x1x1x1x1x1x1_c53f03
 Es hs 0 gs 0 1
 Vs2 hs ds2 0
 Vs3 hs ds3 0

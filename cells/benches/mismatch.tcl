@@ -67,7 +67,8 @@ proc mismatch::outputs {normal} {
     return $outputs
 }
 
-# run a deck in its own folder on one thread with a fixed seed; returns whether ngspice
+# run a deck in its own folder on one thread with a fixed seed, in the HSPICE-compatible mode
+# that signoff runs the kit in; returns whether ngspice
 # failed and what it printed
 proc mismatch::ngspice {folder deck seed} {
     file mkdir $folder
@@ -75,7 +76,7 @@ proc mismatch::ngspice {folder deck seed} {
     puts -nonewline $channel $deck
     close $channel
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset rndseed=$seed"
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset rndseed=$seed"
     close $channel
     set here [pwd]
     cd $folder

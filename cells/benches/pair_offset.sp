@@ -8,22 +8,22 @@ Vss vss 0 0
 * nfet W 2 L 1, two units a device, ABBA, common source
 In1a vdd ga1 2u
 In1b vdd gb1 2u
-Xn1 ga1 gb1 ga1 gb1 vss vss pair_n_w2l1_u2_abba_c_f2667b
+Xn1 ga1 gb1 ga1 gb1 vss vss pair_n_w2l1_u2_abba_c_dc4a91
 
 * nfet W 4 L 2, four units a device, ABBA, split sources
 In2a vdd ga2 4u
 In2b vdd gb2 4u
-Xn2 ga2 gb2 ga2 gb2 vss vss vss pair_n_w4l2_u4_abba_s_e25578
+Xn2 ga2 gb2 ga2 gb2 vss vss vss pair_n_w4l2_u4_abba_s_56e2af
 
 * pfet W 2 L 1, two units a device, ABBA, common source
 Ip1a gp1a vss 2u
 Ip1b gp1b vss 2u
-Xp1 gp1a gp1b gp1a gp1b vdd vdd pair_p_w2l1_u2_abba_c_6348d8
+Xp1 gp1a gp1b gp1a gp1b vdd vdd pair_p_w2l1_u2_abba_c_8c1ede
 
 * pfet W 1 L 0.5, three units a device, ABAB, common source
 Ip2a gp2a vss 3u
 Ip2b gp2b vss 3u
-Xp2 gp2a gp2b gp2a gp2b vdd vdd pair_p_w1l0p5_u3_abab_c_6c56d0
+Xp2 gp2a gp2b gp2a gp2b vdd vdd pair_p_w1l0p5_u3_abab_c_281508
 
 .control
 op

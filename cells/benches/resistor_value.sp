@@ -24,7 +24,7 @@ Vss vss 0 0
 
 * w 1.41, 20 um
 Ia vss pa 100n
-Xa pa vss vss resistor_w1p41_l20_b4012d
+Xa pa vss vss resistor_w1p41_l20_c04048
 
 * w 0.35, four segments of 10 um
 Ib vss pb 100n
@@ -40,7 +40,7 @@ Xd pd vss vss resistor_w2p85_l8_s2_373e0e
 
 * w 5.73, 12 um
 Ie vss pe 100n
-Xe pe vss vss resistor_w5p73_l12_13ba1c
+Xe pe vss vss resistor_w5p73_l12_2060f5
 
 .control
 set num_threads=1

@@ -7,15 +7,15 @@ Vss vss 0 0
 
 * nfet W 1 L 8, one unit
 Vn1l8 an1l8 0 10m
-Xn1l8 an1l8 vss vdd vss triode_n_w1l8_s1p1_7130fe
+Xn1l8 an1l8 vss vdd vss triode_n_w1l8_s1p1_a55555
 
 * nfet W 0.42 L 8, four units in series
 Vn042s4 an042s4 0 10m
-Xn042s4 an042s4 vss vdd vss triode_n_w0p42l8_s4p1_5b22ed
+Xn042s4 an042s4 vss vdd vss triode_n_w0p42l8_s4p1_129132
 
 * nfet W 0.42 L 8, four units in parallel
 Vn042p4 an042p4 0 10m
-Xn042p4 an042p4 vss vdd vss triode_n_w0p42l8_s1p4_3ad05c
+Xn042p4 an042p4 vss vdd vss triode_n_w0p42l8_s1p4_a839cc
 
 * pfet W 1 L 4, two strings of two units with dummies, B 10 mV under the supply
 Vp1l4s2p2 vdd bp1l4s2p2 10m

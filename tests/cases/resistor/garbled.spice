@@ -1,6 +1,6 @@
 * the bench cells with a garbled device line
 
-.subckt resistor_w1p41_l20_b4012d P M VSS
+.subckt resistor_w1p41_l20_c04048 P M VSS
 XR1 M P VSS sky130_fd_pr__res_xhigh_po W=1.41 L=
 .ends
 
@@ -22,6 +22,6 @@ XR1 N1 P VSS sky130_fd_pr__res_xhigh_po W=2.85 L=8 mult=1 m=1
 XR2 M N1 VSS sky130_fd_pr__res_xhigh_po W=2.85 L=8 mult=1 m=1
 .ends
 
-.subckt resistor_w5p73_l12_13ba1c P M VSS
+.subckt resistor_w5p73_l12_2060f5 P M VSS
 XR1 M P VSS sky130_fd_pr__res_xhigh_po W=5.73 L=12 mult=1 m=1
 .ends

@@ -1,7 +1,7 @@
 * stand-ins for the bench's cells, each off its drawn value by a known amount
 
 * 22 um for 20 um
-.subckt resistor_w1p41_l20_b4012d P M VSS
+.subckt resistor_w1p41_l20_c04048 P M VSS
 XR1 M P VSS sky130_fd_pr__res_xhigh_po W=1.41 L=22 mult=1 m=1
 .ends
 
@@ -26,6 +26,6 @@ XR2 N1 M VSS sky130_fd_pr__res_xhigh_po W=2.85 L=8 mult=1 m=1
 .ends
 
 * two in parallel
-.subckt resistor_w5p73_l12_13ba1c P M VSS
+.subckt resistor_w5p73_l12_2060f5 P M VSS
 XR1 M P VSS sky130_fd_pr__res_xhigh_po W=5.73 L=12 mult=2 m=2
 .ends

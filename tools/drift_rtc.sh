@@ -1,0 +1,37 @@
+#!/bin/sh
+# tools/drift_rtc.sh CONFIG BENCH CELL...
+# runs a bench with signoff sim on the schematic netlists of the cells with every res_xhigh_po
+# rewritten by tools/restore_rtc.tcl (the combined library's temperature coefficients restored),
+# at every corner of the configuration; fails when a rewrite or a run fails or prints nothing
+set -eu
+[ $# -ge 3 ] || { echo "usage: tools/drift_rtc.sh CONFIG BENCH CELL..." >&2; exit 1; }
+config=$1
+bench=$2
+shift 2
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+[ -f "$config" ] || { echo "drift_rtc: no configuration $config" >&2; exit 1; }
+grep -q '^schematic = "build/netlist/{cell}.spice"$' "$config" || {
+    echo "drift_rtc: $config does not take its schematics from build/netlist" >&2; exit 1; }
+
+out=build/drift_rtc
+rm -rf "$out"
+mkdir -p "$out/netlist"
+restored=0
+for cell in "$@"; do
+    netlist=build/netlist/$cell.spice
+    [ -f "$netlist" ] || { echo "drift_rtc: no netlist $netlist (make netlists)" >&2; exit 1; }
+    if grep -qi res_xhigh_po "$netlist"; then
+        tclsh tools/restore_rtc.tcl "$netlist" "$out/netlist/$cell.spice"
+        restored=1
+    else
+        cp "$netlist" "$out/netlist/$cell.spice"
+    fi
+done
+[ $restored = 1 ] || { echo "drift_rtc: no res_xhigh_po in $*" >&2; exit 1; }
+
+name=$(basename "$config" .toml)_rtc
+sed 's#^schematic = "build/netlist/{cell}.spice"$#schematic = "build/drift_rtc/netlist/{cell}.spice"#' \
+    "$config" > "$out/$name.toml"
+signoff sim "$out/$name.toml" "$bench" --schematic --out "$out/sim" > "$out/sim.log" 2>&1 || {
+    cat "$out/sim.log"; echo "drift_rtc: signoff sim failed" >&2; exit 1; }
+grep "^$bench " "$out/sim.log" || { cat "$out/sim.log"; echo "drift_rtc: the bench printed no figures" >&2; exit 1; }
