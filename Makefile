@@ -7,7 +7,7 @@ endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL_LISTS = cells/library.tcl cells/clock4m.tcl
 
-.PHONY: all layouts views netlists benches committed-views signoff check-guards test sweep pictures drift-rtc reference
+.PHONY: all layouts views netlists benches committed-views signoff check-guards test sweep pictures drift-rtc reference sizing characterise
 
 all: layouts netlists benches
 
@@ -82,3 +82,12 @@ reference: all
 # temperature bench exists this runs the reference bench
 drift-rtc: all
 	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/reference.toml reference reference
+
+# the hand sizing of clock4m from the committed device table, and the table itself from ngspice
+sizing:
+	mkdir -p build
+	tclsh blocks/clock4m/sizing.tcl > build/sizing.txt || { cat build/sizing.txt; exit 1; }
+	@grep -c MISSES build/sizing.txt | sed 's/$$/ rows of the hand sizing miss; see build\/sizing.txt/'
+
+characterise:
+	PDK_ROOT=$(PDK_ROOT) tclsh blocks/clock4m/characterise.tcl -work build/clock4m_characterise

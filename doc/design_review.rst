@@ -3,7 +3,7 @@ Design review
 
 The plan of arlo-cells ("arlo-cells architecture") was examined once before any design work for faults of ordinary operation, of limits and mode changes, and of budgets, which gave DR1 to DR10. DR11 was found afterwards by a feasibility simulation of the revised plan, DR12 to DR16 were found when the changed ring was examined once more, and the second review added R2-1 to R2-4 from a reading of the plan and the specification, with nothing simulated. A schematic-level feasibility study of the revised reference gave DR17, and the reference it proposed was examined once more with a mismatch study of its form (DR18 to DR23). The frequency trim that DR18 added was examined once (DR24 to DR28). Each finding is tracked below by the test, bench, fault or run that covers it and by whether that test exists in the project.
 
-The generator core is in place: the device, guard and mirror generators with their refusal tcltests, the guard ring check (``make check-guards``, which reads blocks through their subcells) with the guard_ring_removed and guard_ring_opened faults, ``[[rebuilt]]`` comparing the committed views in ``xschem/`` with those built in ``build/xschem/``, and the mismatch rows of every gallery mirror at 1.08 V. Nothing of clock4m is built yet, so its sizing script, reference, ring, benches, faults, trim, ``make drift-rtc``, ``make mc200`` and crossings do not exist.
+The generator core is in place: the device, guard and mirror generators with their refusal tcltests, the guard ring check (``make check-guards``, which reads blocks through their subcells) with the guard_ring_removed and guard_ring_opened faults, ``[[rebuilt]]`` comparing the committed views in ``xschem/`` with those built in ``build/xschem/``, and the mismatch rows of every gallery mirror at 1.08 V. Of clock4m, the reference is drawn at schematic level with its testbench (``make reference``, and ``make drift-rtc`` on the restored resistor), and the hand sizing (``make sizing``) predicts the whole block from a device table of ngspice fits. The ring, the divider, the block's benches, the faults, the trim and ``make mc200`` do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - ngspice drops the temperature coefficients of the kit's behavioural res_xhigh_po, and the kit states tc1 as -2.47e-3 in the combined library and -1.47e-3 in the libs.ref card. With the PTDC at x = 0.55 of I_REF the box drift was 13 to 505 ppm/C on the kit's models and 1440 to 3737 ppm/C with the coefficients restored.
      - The drift row must pass in both views, ``signoff`` on the kit's models and ``make drift-rtc`` with the combined library's coefficients read from the kit file. x is capped near 0.15, the NTDC carries the supply coefficient, and the sizing script prints both views beside the libs.ref figure.
      - A tcltest of the resistor substitution that expects R(-25)/R(25) = 1.130 and R(100)/R(25) = 0.830 within 0.2 % and fails on 1.083 and 0.908. The gap between the views at tt is covered by the DR12 run, which replaces the x-based figure.
-     - not written yet
+     - exists: ``tests/restore_rtc.test`` holds the ratios, and ``make drift-rtc`` runs the reference bench in CI until the temperature bench exists
    * - DR2
      - high
      - At ss, -25 C, 1.08 V with the constant-gm branch at zero, the ring ran on I_C2 alone at 1 to 2.3 MHz with a 50 % duty cycle. A settled figure judged on duty alone read 1.
@@ -56,13 +56,13 @@ The generator core is in place: the device, guard and mirror generators with the
      - The PTDC has only about 63 mV across R, so its offset alone gave 2.6 to 8.4 % sigma of frequency at x = 0.5, and the masters added about 5 %. These terms are common to all stages and do not average over the five ring copies.
      - The sizing script computes the sigma of frequency term by term against a budget of 3 % at tt, and the area is rechecked for the larger devices. R2-1 tightens this budget.
      - ``make mc200`` and the 40 samples at tt, with sigma over mean of frequency within a factor of 2 of the sizing figure.
-     - not written yet
+     - partly: the hand sizing gives 10.4 % term by term (``make sizing``); ``make mc200`` and the 40 samples are not built
    * - DR8
      - medium
      - The planned passive crossings were the harmless pairings. ss with low resistance raises x and moved ss drift to about +995 ppm/C, and ff with high resistance gave about -956 ppm/C.
      - The crossings include ss and ff with both resistor corners, and the sizing script prints them.
      - The temperature bench at ss with res low and at ff with res high, recorded in doc/.
-     - not written yet
+     - partly: the reference bench runs every crossing in both views (``make reference``, ``make drift-rtc``) and the hand sizing prints both resistor corners; the temperature bench is not built
    * - DR9
      - medium
      - The locked rows, the project's own drift check and the faults need about 340 transient runs rather than 100, and a 200-sample datasheet over every condition would take 21,000 runs.
@@ -86,7 +86,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - With the triode gates driven by a VGS of the constant-gm core, the NTDC goes as R^-0.7 to R^-1, so I_REF's sensitivity to the resistor is 0.9 to 1.15 and the views differ by 2100 to 3000 ppm/C at tt. The core's offset also reaches I_REF with a weight of 0.45 to 0.58.
      - The gap is budgeted through s = -d ln I_REF / d ln R at about 0.2. The triode gates are biased from a node whose overdrive does not follow the core current, or the PTDC resistor includes a triode array.
      - At tt and 27 C, s from scaling every res_xhigh_po by 0.83 and 1.13, and ``make drift-rtc`` minus the ``signoff`` drift equal to S s 2900 ppm/C within 20 %.
-     - not written yet
+     - exists at the reference: ``tests/reference.test`` gives s = 0.300 and a gap of 753 against 870 ppm/C; the block-level drift waits for the temperature bench
    * - DR13
      - medium
      - The DR2 patch that cut I_C1 could not fail the startup bench, because both runs used the patched netlist and agreed within 3 %. A stuck core now leaves the ring unfed in any case.
@@ -104,7 +104,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - An NTDC target of -1200 ppm/C left I_REF at -600 ppm/C and sf at +1222 ppm/C.
      - With x = 0.15 the NTDC target is about -1940 ppm/C, and the sizing script prints the NTDC and I_REF coefficients at each corner.
      - The output of the sizing script at each corner.
-     - not written yet
+     - exists: ``make sizing`` prints the I_C1, I_C2 and I_REF slopes and the ring's need at each corner
    * - DR16
      - low
      - The steady run of the startup bench started from the operating point, which is the metastable point of an odd ring, so a good sample could read 0.
@@ -116,7 +116,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - With no trim and a budgeted sigma of 3 % at tt, 27 C, the limits of 4 MHz ±5 % lie at 1.67 sigma, so 9.6 % of parts fall outside 3.8 to 4.2 MHz when centred and about 21 % at a nominal of 4.1 MHz. The frequency row takes one nominal sample and ``make mc200`` only reports its yield, so every row still passes. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because clock4m is not built.
      - The clock4m description carries the rule that the sigma of frequency at tt, 27 C is budgeted at 1.6 % or less with the nominal centred, so that 3 sigma fits within 5 % (0.18 % outside). ``make mc200`` fails when the frequency yield at tt, 27 C is below the figure stated there.
      - ``make mc200`` failing below the stated frequency yield at tt, 27 C, and the sigma budget of the sizing script.
-     - not written yet
+     - partly: the hand sizing prints D + 50 s_f against the drift limit (1436 ppm/C, a miss); ``make mc200`` is not built
    * - R2-2
      - medium
      - If part of I_REF does not depend on the constant-gm core and the start-up fails, the ring runs on that part alone (say 2.5 MHz at 50 % duty). The steady run starts from an operating point and kicks only a ring node, and zero current is a valid operating point of the core, so it can also give 2.5 MHz and settled = 1, and a removed start-up device can pass the same way. This holds as a reading of the plan, whose steady run forces no core node, and a simulation to confirm it is not run yet because clock4m is not built.
@@ -128,7 +128,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - The core current rises 2.6 times with the resistor coefficients and 1.4 times without while R falls 1.36 times, so the core follows R^-2.0 and the PTDC alone at x = 0.15 gives s = 0.30, a gap of about 740 ppm/C whose half plus the ±700 ppm/C corner spread exceeds 1000. One weak-inversion VGS puts the triode device itself below threshold (again R^-2), and two stacked ones with 0.4 V of overdrive move the gate about 67 mV per unit of ln I, so the NTDC goes as R^-0.35 and s is about 0.60, a gap near 1480 ppm/C. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because the reference is not built.
      - The clock4m description carries the rule that the PTDC resistor is a res_xhigh_po in series with a triode array, and that s is budgeted as the sum of the PTDC and NTDC terms. The poly share that gives s = 0.2 is fixed before layout starts.
      - The s figure of the sizing script at tt with every res_xhigh_po scaled by 0.83 and 1.13, and the gap of ``make drift-rtc`` against the ``signoff`` drift.
-     - not written yet
+     - exists: s = 0.281 by hand and 0.300 simulated at tt (``make sizing``, ``tests/reference.test``)
    * - R2-4
      - medium
      - The compensation names sf with low resistance and fs with high resistance as adverse, but the crossings run only ss and ff and the locked corners set no resistor corner. At sf with R 15 % low, I_C1 rises 1.38 times and x goes from 0.15 to 0.196, which raises the coefficient of I_REF by about 220 ppm/C and that of frequency by about 185, so the expected 950 ppm/C (+700 and half the 500 ppm/C gap) becomes about 1137 ppm/C, a miss, while ss needs only 180 ppm/C more than tt and passes. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because clock4m is not built.
@@ -176,13 +176,13 @@ The generator core is in place: the device, guard and mirror generators with the
      - The planned triode fault, the NTDC triode's W doubled, moves the signoff view by -380 to -820 ppm/C and may not fail the restored view at all, while the PTDC's series triode now sets the drift.
      - The named fault doubles the PTDC series triode (s rises to about 0.9 and both views fail). The NTDC triode doubled is a second named fault, listed as a miss where it is not caught.
      - ``signoff run`` with both patches, and ``make drift-rtc`` on each patched copy. The second fault is the pending row arlo:fault:ntdc_triode_width_doubled.
-     - not written yet
+     - partly: the hand sizing prints both faulted drifts (series triode 615 and 1842 ppm/C, NTDC triode 2008 and 1514 ppm/C in the kit and restored views); the patches are not written
    * - DR22
      - medium
      - The headroom budget used the VR of the L = 0.5 um ring at ss. With L = 1 um, VR is 0.81 to 0.84 V at -25 C, so the feeding device has at most about 0.27 V at 1.08 V, sf is the worst corner, and the study's supply margin is 0.7 %/V.
      - Headroom is checked at sf and ss, -25 C, 1.08 V, and the hand sizing prints every source's VDS - VDsat.
      - The supply bench at sf, -25 C with low resistance, with probes of the feed's VSD.
-     - not written yet
+     - partly: the hand sizing prints the feed's margin at 1.08 V, -25 C (2.9 UT at sf and ss, a miss of the 4 UT budget); the supply bench is not built
    * - DR23
      - medium
      - The CI budget rests on 5 s runs of a smaller, faster-settling schematic. With a core time constant near 0.3 us, cascodes, dummies and parasitics, one run may take 13 to 18 s, which is 48 to 62 minutes of benches on two cores.
@@ -218,4 +218,4 @@ The generator core is in place: the device, guard and mirror generators with the
      - Minimum-width trim units are mostly routing and dummies. About 790 units with seven gate nets would take 6800 to 12600 um2 for the summing mirror alone, and the core grown for 4 % adds about 2000 um2 of gate, against an area budget of about 8000 um2.
      - Five bits at about 1 % of frequency with larger units (about 330 units), and a line of the hand sizing that counts the area of the trim array and the grown core.
      - The area line against the first layout of the summing mirror.
-     - not written yet
+     - partly: the hand sizing prints the gate, MIM and resistor area (3300, 1231 and 28 um2); the trim array and a layout are not built

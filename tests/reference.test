@@ -77,5 +77,33 @@ test reference-2 {a netlist without the reference gives no figures, and ngspice 
     list [catch {figure $run iref_ua}] [string match "*unknown subckt*reference*" [lindex $run 2]]
 } {1 1}
 
+# the hand sizing against the simulated reference at one point each: I_C1 and I_REF from the
+# testbench above with the output held at 0.78 V, and the ring's frequency from the probe deck of
+# the reference feeding the ring; 25 % catches a factor of 2 either way
+source [file join $root blocks clock4m characterise.tcl]
+set model [sizing::load [file join $root blocks clock4m sizes.tcl] [file join $root blocks clock4m devices.tcl] \
+    [file join $root signoff clock4m.limits.toml]]
+set hand [sizing::operate $model {corner tt temp 27 vdd 1.2 rscale 1.0 view kit vout 0.78}]
+set ring_hand [sizing::operate $model {corner tt temp 27 vdd 1.2 rscale 1.0 view kit}]
+set folder [file join $work ring]
+set probe [sizing::load_sizes [file join $root blocks clock4m sizes.tcl]]
+set output [dict get [characterise::run_all [list [list $folder [characterise::reference_ring $probe tt 27 1.2 1.0 kit]]]] $folder]
+regexp -line {^f = (\S+)$} $output -> ring_simulated
+puts [format "hand sizing at tt, 27 C: I_C1 %.3f uA (simulated %.3f), I_REF %.3f uA (%.3f), ring %.3f MHz (%.3f)" \
+    [expr {[dict get $hand ic1] * 1e6}] [figure $kit ic1_ua] [expr {[dict get $hand iref] * 1e6}] [figure $kit iref_ua] \
+    [expr {[dict get $ring_hand ring] / 1e6}] [expr {$ring_simulated / 1e6}]]
+
+test hand-1 {the hand I_C1 lies within 25 % of the simulated one} {
+    expr {abs([dict get $hand ic1] * 1e6 / [figure $kit ic1_ua] - 1) < 0.25}
+} 1
+
+test hand-2 {the hand I_REF lies within 25 % of the simulated one} {
+    expr {abs([dict get $hand iref] * 1e6 / [figure $kit iref_ua] - 1) < 0.25}
+} 1
+
+test hand-3 {the hand ring frequency lies within 25 % of the simulated one} {
+    expr {abs([dict get $ring_hand ring] / $ring_simulated - 1) < 0.25}
+} 1
+
 file delete -force $work
 cleanupTests

@@ -308,9 +308,9 @@ proc characterise::solve {matrix vector} {
     return $out
 }
 
-proc characterise::residuals {fit ut points} {
+proc characterise::residuals {fit ut dibl points} {
     lassign $fit vt0 gamma logis m theta
-    set p [list vt0 $vt0 gamma $gamma is [expr {exp($logis)}] m $m theta $theta dibl 0.0 ut $ut]
+    set p [list vt0 $vt0 gamma $gamma is [expr {exp($logis)}] m $m theta $theta dibl $dibl ut $ut]
     set out {}
     foreach point $points {
         lassign $point vg vs vd measured
@@ -332,9 +332,9 @@ proc characterise::cost {residuals} {
 }
 
 # Levenberg-Marquardt on the log of the current
-proc characterise::fit {start ut points} {
+proc characterise::fit {start ut dibl points} {
     set fit $start
-    set r [residuals $fit $ut $points]
+    set r [residuals $fit $ut $dibl $points]
     set cost [cost $r]
     set lambda 1e-3
     set size [llength $fit]
@@ -344,7 +344,7 @@ proc characterise::fit {start ut points} {
         foreach k $indices {
             set trial $fit
             lset trial $k [expr {[lindex $fit $k] + 1e-4}]
-            lappend jacobian [lmap a [residuals $trial $ut $points] b $r {expr {($a - $b) / 1e-4}}]
+            lappend jacobian [lmap a [residuals $trial $ut $dibl $points] b $r {expr {($a - $b) / 1e-4}}]
         }
         set a {}
         set g {}
@@ -382,7 +382,7 @@ proc characterise::fit {start ut points} {
             if {[lindex $trial 4] < -0.04} {
                 lset trial 4 -0.04
             }
-            set tr [residuals $trial $ut $points]
+            set tr [residuals $trial $ut $dibl $points]
             set tcost [cost $tr]
             if {$tcost < $cost} {
                 set change [expr {$cost - $tcost}]
@@ -400,21 +400,21 @@ proc characterise::fit {start ut points} {
     return [list $fit [expr {sqrt($cost / [llength $points])}]]
 }
 
-# EKV figures of one geometry: a first guess from gm/ID at the grounded source, then fits on
-# the points between 0.001 and 30 times the specific current at both source voltages
+# EKV figures of one geometry: a first guess from gm/ID at the grounded source, then a fit on
+# the saturated points between the window's bounds times the specific current at both source
+# voltages, and a second fit on the triode points at the same gate voltages for devices that
+# work in triode
 proc characterise::extract {vg currents ut} {
     variable drains
     variable raised
-    variable sweep
     variable window
     set count [expr {[llength $vg] / 2}]
-    set middle [lsearch -exact $drains 0.5]
-    set triode 0
-    set linear [lindex $drains $triode]
-    set grounded [lrange [lindex $currents $middle] 0 $count-1]
-    set lifted [lrange [lindex $currents $middle] $count end]
     set gates [lrange $vg 0 $count-1]
+    set saturated [lsearch -exact $drains 0.5]
+    set linear [lsearch -exact $drains 0.05]
+    set grounded [lrange [lindex $currents $saturated] 0 $count-1]
 
+    # first guess
     set slopes {}
     for {set k 1} {$k < $count - 1} {incr k} {
         set low [lindex $grounded $k-1]
@@ -433,26 +433,15 @@ proc characterise::extract {vg currents ut} {
     }
     set is [expr {[lindex $grounded $k+1] / 2.0}]
     set vt0 [expr {[lindex $gates $k+1] - 2.0 * $n * $ut}]
-    set fit [list $vt0 [expr {2.0 * ($n - 1.0) * sqrt($sizing::psi0)}] [expr {log($is)}] 1.0 0.0]
+    set start [list $vt0 [expr {2.0 * ($n - 1.0) * sqrt($sizing::psi0)}] [expr {log($is)}] 1.0 0.0]
 
+    # saturation
+    set fit $start
     foreach round {1 2 3} {
-        set is [expr {exp([lindex $fit 2])}]
-        set points {}
-        foreach vs [list 0 $raised] column [list $grounded $lifted] start [list 0 $count] {
-            set k $start
-            foreach gate $gates current $column {
-                set ratio [expr {$current / $is}]
-                if {$ratio >= [lindex $window 0] && $ratio <= [lindex $window 1]} {
-                    lappend points [list $gate $vs [expr {$vs + 0.5}] $current]
-                    lappend points [list $gate $vs [expr {$vs + $linear}] [lindex $currents $triode $k]]
-                }
-                incr k
-            }
-        }
-        lassign [fit $fit $ut $points] fit rms
+        lassign [fit $fit $ut 0.0 [points $vg $currents $saturated $fit]] fit rms
     }
-    lassign $fit vt0 gamma logis m theta
-    set is [expr {exp($logis)}]
+    set is [expr {exp([lindex $fit 2])}]
+    set figures(saturation) [concat [named $fit] [list rms [format %.4f $rms]]]
 
     # barrier lowering from the drain step, which moves ln ID by dibl times gm/ID
     set low [lsearch -exact $drains 0.3]
@@ -471,8 +460,44 @@ proc characterise::extract {vg currents ut} {
     if {$norm == 0} {
         sizing::fail "no points for the barrier lowering"
     }
-    return [list vt0 [format %.5f $vt0] gamma [format %.4f $gamma] is [format %.5g $is] \
-        m [format %.4f $m] theta [format %.5f $theta] dibl [format %.5f [expr {$sum / $norm}]] rms [format %.4f $rms]]
+    set dibl [expr {$sum / $norm}]
+
+    # triode
+    set triode $fit
+    foreach round {1 2} {
+        lassign [fit $triode $ut $dibl [points $vg $currents $linear $fit]] triode rms
+    }
+    set figures(triode) [concat [named $triode] [list rms [format %.4f $rms]]]
+    foreach region {saturation triode} {
+        lappend figures($region) dibl [format %.5f $dibl]
+    }
+    return [list saturation $figures(saturation) triode $figures(triode)]
+}
+
+# points of one drain column at both source voltages where the saturated current of the same
+# gate voltage lies in the window
+proc characterise::points {vg currents column fit} {
+    variable drains
+    variable raised
+    variable window
+    set is [expr {exp([lindex $fit 2])}]
+    set count [expr {[llength $vg] / 2}]
+    set saturated [lindex $currents [lsearch -exact $drains 0.5]]
+    set vds [lindex $drains $column]
+    set points {}
+    for {set k 0} {$k < [llength $vg]} {incr k} {
+        set ratio [expr {[lindex $saturated $k] / $is}]
+        if {$ratio < [lindex $window 0] || $ratio > [lindex $window 1]} continue
+        set vs [expr {$k < $count ? 0.0 : $raised}]
+        lappend points [list [lindex $vg $k] $vs [expr {$vs + $vds}] [lindex $currents $column $k]]
+    }
+    return $points
+}
+
+proc characterise::named {fit} {
+    lassign $fit vt0 gamma logis m theta
+    return [list vt0 [format %.5f $vt0] gamma [format %.4f $gamma] is [format %.5g [expr {exp($logis)}]] \
+        m [format %.4f $m] theta [format %.5f $theta]]
 }
 
 # table
@@ -506,8 +531,9 @@ proc characterise::devices {sizes work} {
             foreach key $geometries {
                 incr k
                 set currents [lmap j [lsearch -all $drains *] {dict get $columns c${k}_[incr j]}]
-                set figures [extract $vg $currents $ut]
-                lappend lines [list mos sweep {*}$key $corner $temp $figures]
+                dict for {region figures} [extract $vg $currents $ut] {
+                    lappend lines [list mos sweep {*}$key $corner $temp $region $figures]
+                }
             }
             set resistance [lindex [dict get $columns resistance] 0]
             set hand [card_resistance $w $l $temp]
@@ -546,14 +572,18 @@ proc characterise::table {sizes lines} {
     variable raised
     variable sweep
     variable resistor_bias
+    variable window
     set text "# generated by tclsh blocks/clock4m/characterise.tcl from ngspice runs of the sky130A kit (combined\n"
-    append text "# library); mos figures are the EKV fit of sizing.tcl, vt0 and gamma in V, is in A, va in V, rms the fit's\n"
-    append text "# rms error of ln ID\n\n"
+    append text "# library) on the sizes of blocks/clock4m/sizes.tcl; mos figures are the EKV fit of sizing.tcl in each\n"
+    append text "# region, vt0 and gamma in V, is in A, dibl in V/V, rms the fit's rms error of ln ID; the card is the\n"
+    append text "# res_xhigh_po card of the combined library and, for tc1_libsref, the libs.ref model card\n\n"
     append text [list run sweep "dc sweep of one device of each geometry, VG [lindex $sweep 0] to [lindex $sweep 1] V in\
         [expr {[lindex $sweep 2] * 1000}] mV steps with the body at 0 and the source at 0 and $raised V, VDS\
-        [join $drains {, }] V; vt0, gamma and is fitted at VDS 0.5 V from 0.001 to 30 times is, va from\
-        the drain step at 0.1 to 10 times is"]\n
-    append text [list run bias "operating point of one res_xhigh_po with $resistor_bias V across it"]\n
+        [join $drains {, }] V; saturation figures fitted at VDS 0.5 V and triode figures at VDS 0.05 V, on\
+        the points whose saturated current lies between [lindex $window 0] and [lindex $window 1] times is;\
+        dibl from the drain step from 0.3 to 0.7 V"]\n
+    append text [list run bias "operating point of one res_xhigh_po with $resistor_bias V across it, within 0.1 % of\
+        the card's value with the heads' coefficients"]\n
     append text [list run transient "transient of the ring fed an ideal current into its rail, f from rises\
         20 to 30 of one node at 0.3 V, vr averaged over 3 to 6 us"]\n\n
     dict for {name value} $card {

@@ -1,6 +1,6 @@
 # arlo-cells
 
-arlo-cells is a library of Magic layout generators for SKY130 analog cells at a 1.2 V supply, written in Tcl, together with the blocks built only from those cells. The seven generators draw a MOS device, a guard ring, a current mirror, an interdigitated pair, a triode-MOS resistor, a res_xhigh_po resistor and a MIM capacitor array. Every transistor is an nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, and the passives are res_xhigh_po and cap_mim_m3_1. The first block, clock4m, is a crystal-less 4 MHz clock whose frequency holds over temperature. It is not built yet.
+arlo-cells is a library of Magic layout generators for SKY130 analog cells at a 1.2 V supply, written in Tcl, together with the blocks built only from those cells. The seven generators draw a MOS device, a guard ring, a current mirror, an interdigitated pair, a triode-MOS resistor, a res_xhigh_po resistor and a MIM capacitor array. Every transistor is an nfet_01v8_lvt or pfet_01v8_lvt with L of at least 0.35 um, and the passives are res_xhigh_po and cap_mim_m3_1. The first block, clock4m, is a crystal-less 4 MHz clock whose frequency holds over temperature. Its reference is drawn at schematic level; its ring, divider and layout are not built yet.
 
 The generators are described in doc/library.rst, the clock in doc/clock4m.rst, and the findings of the design reviews with their tests in doc/design_review.rst.
 
@@ -25,6 +25,10 @@ Run the tests:
 | `make committed-views` | rewrites the views in `xschem/` of the cells that blocks use |
 | `make sweep SEED=n COUNT=k` | a score of the generators: k random valid parameter sets of each, built and put through signoff's drawn checks; not run by CI |
 | `make pictures` | a PNG of one gallery cell of each generator in `doc/pictures/`, drawn with `klayout -zz` |
+| `make reference` | the clock4m reference bench with `signoff sim` at every corner and passive crossing, on the schematic |
+| `make sizing` | the hand sizing of clock4m (`blocks/clock4m/sizing.tcl`) from the committed device table, written to `build/sizing.txt` |
+| `make characterise` | rewrites the device table `blocks/clock4m/devices.tcl` from ngspice runs of every device geometry, the resistor and the ring at each corner and temperature |
+| `make drift-rtc` | the same with every res_xhigh_po rewritten to carry the combined library's temperature coefficients; until the block's temperature bench exists it runs the reference bench, and it fails only when a run fails or prints nothing |
 
 ## Sign-off
 
