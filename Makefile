@@ -7,7 +7,7 @@ endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL_LISTS = cells/library.tcl cells/clock4m.tcl
 
-.PHONY: all layouts views netlists benches committed-views signoff check-guards test sweep pictures drift-rtc reference sizing characterise
+.PHONY: all layouts views netlists benches committed-views signoff check-guards test sweep pictures drift-rtc reference reference-rtc crossings crosscheck ring-bulk jitter mc200 sizing characterise
 
 all: layouts netlists benches
 
@@ -20,7 +20,7 @@ layouts:
 views:
 	rm -rf build/xschem
 	tclsh tools/build_views.tcl build/xschem $(CELL_LISTS) > /dev/null
-	tclsh blocks/clock4m/reference.tcl build/xschem
+	tclsh blocks/clock4m/schematic.tcl build/xschem
 
 netlists: views
 	rm -rf build/netlist
@@ -39,10 +39,11 @@ benches: views
 		grep -q "^\.end" build/benches/$$name.sp 2>/dev/null || { echo "benches: xschem wrote no deck for $$tb"; exit 1; }; \
 		! grep -q "IS MISSING" build/benches/$$name.sp || { echo "benches: $$tb uses a symbol that xschem cannot find"; exit 1; }; \
 	done
+	python3 blocks/clock4m/benches/noise_samples.py build/benches/jitter_noise.txt --model build/benches/jitter_noise.spice
 
 committed-views:
 	tclsh tools/build_views.tcl -committed xschem $(CELL_LISTS)
-	tclsh blocks/clock4m/reference.tcl xschem
+	tclsh blocks/clock4m/schematic.tcl xschem
 
 signoff: all
 	status=0; \
@@ -78,10 +79,50 @@ pictures: layouts
 reference: all
 	signoff sim signoff/reference.toml reference --schematic
 
-# the same with the combined library's resistor coefficients restored; until the block's
-# temperature bench exists this runs the reference bench
+# the clock's temperature bench with the combined library's resistor coefficients restored,
+# judged against the drift row
 drift-rtc: all
+	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/clock4m.toml temperature clock4m
+
+# the temperature bench at tt, its 27 C frequency and duty against the crossing count of
+# tools/crossings.py on the waveform that the same run wrote
+CROSSCHECK_RUN = build/signoff/clock4m.sim.temperature/spec/temperature/tt
+crosscheck: all
+	signoff sim signoff/clock4m.toml temperature --schematic --corner tt
+	tclsh tools/crosscheck.tcl $(CROSSCHECK_RUN)/run.log $(CROSSCHECK_RUN)/clk_27.txt
+
+# 200 mismatch samples at tt, 27 C: the yield in band of the untrimmed block, which must reach
+# 99 %; run outside CI until the trim exists
+MC200_RUNS = build/signoff/mc200.sim.frequency/spec/frequency
+mc200: all
+	signoff sim signoff/mc200.toml frequency --schematic
+	cat $(MC200_RUNS)/*/run.log > build/mc200.txt
+	tclsh tools/reduce.tcl yield build/mc200.txt | tee build/mc200_yield.txt
+	grep -q '^samples = 200$$' build/mc200_yield.txt
+	tclsh tools/reduce.tcl judge yield $$(sed -n 's/^yield_pct = //p' build/mc200_yield.txt)
+
+# the jitter bench alone at tt
+jitter: all
+	signoff sim signoff/clock4m.toml jitter --schematic --corner tt
+
+# the ideal-feed study of design review DR14: the ring bulk on VR and on VDD, at the five
+# corners and -25, 27 and 100 C; run once outside CI
+ring-bulk: all
+	tclsh blocks/clock4m/ideal_feed.tcl build/netlist/clock4m.spice build/study
+	cp blocks/clock4m/benches/feed.sp build/study/feed_vr.sp
+	sed -e '1s/^\* clock4m_feed_vr: /* clock4m_feed_vdd (written by make ring-bulk from feed.sp): /' \
+		-e 's/^xdut vdd 0 clk clock4m_feed_vr$$/xdut vdd 0 clk clock4m_feed_vdd/' \
+		blocks/clock4m/benches/feed.sp > build/study/feed_vdd.sp
+	grep -q '^xdut vdd 0 clk clock4m_feed_vdd$$' build/study/feed_vdd.sp
+	signoff sim signoff/ring_bulk.toml feed_vr feed_vdd --schematic --at temp=-25,27,100
+
+# the reference bench in the same view, and the temperature bench at the passive crossings in
+# both views; run once outside CI
+reference-rtc: all
 	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/reference.toml reference reference
+crossings: all
+	signoff sim signoff/crossings.toml temperature --schematic
+	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/crossings.toml temperature clock4m
 
 # the hand sizing of clock4m from the committed device table, and the table itself from ngspice
 sizing:

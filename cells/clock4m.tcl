@@ -21,4 +21,16 @@ set cells {
     {resistor {w 1.41 length 20} block}
     {triode {device pfet_01v8_lvt w 0.42 l 20 series 3} block}
     {device {device nfet_01v8_lvt w 0.42 l 1} block}
+    {device {device pfet_01v8_lvt w 2 l 1 bulk VR} block}
+    {device {device nfet_01v8_lvt w 1 l 1} block}
+    {mimcap {w 6.65} block}
+    {mimcap {w 5.95} block}
+    {mimcap {w 7 columns 4 rows 5} block}
+    {device {device nfet_01v8_lvt w 4 l 0.35} block}
+    {device {device pfet_01v8_lvt w 0.84 l 0.5} block}
+    {device {device nfet_01v8_lvt w 0.42 l 0.5} block}
+    {device {device pfet_01v8_lvt w 0.84 l 0.35} block}
+    {device {device nfet_01v8_lvt w 0.42 l 0.35} block}
+    {device {device pfet_01v8_lvt w 2 l 0.35} block}
+    {device {device nfet_01v8_lvt w 1 l 0.35} block}
 }

@@ -1,7 +1,8 @@
 # cell lists: files that set 'cells' to entries of {generator params use}
 
 # every entry of the lists once, as {generator params use name}; one name given to two
-# different parameter dicts is an error, and the same cell listed twice is kept once
+# different parameter dicts is an error, and the same cell listed twice is kept once, with
+# the use 'block' where either listing says so (a gallery cell that a block uses too)
 proc arlo::read_cell_lists {files} {
     set entries {}
     set seen [dict create]
@@ -16,6 +17,10 @@ proc arlo::read_cell_lists {files} {
             if {[dict exists $seen $name]} {
                 if {[dict get $seen $name] ne $normal} {
                     error "cell $name is listed twice with different parameters: {[dict get $seen $name]} and {$normal}"
+                }
+                if {$use eq "block"} {
+                    set index [lsearch -exact -index 3 $entries $name]
+                    lset entries $index 2 block
                 }
                 continue
             }

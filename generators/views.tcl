@@ -27,11 +27,8 @@ proc arlo::write_file {path text} {
     close $channel
 }
 
-proc arlo::write_views {generator params directory} {
-    lassign [netlist_of $generator $params] name ports devices
-    set banner [view_banner $generator $params]
-
-    # symbol: a box with every port on the left
+# a subcircuit symbol: a box with every port on the left
+proc arlo::symbol_text {banner ports} {
     set height [expr {20 * [llength $ports] + 20}]
     set sym "$banner\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
     append sym "L 4 -40 -20 80 -20 {}\nL 4 80 -20 80 $height {}\nL 4 80 $height -40 $height {}\nL 4 -40 $height -40 -20 {}\n"
@@ -44,6 +41,13 @@ proc arlo::write_views {generator params directory} {
     }
     append sym "T {@symname} -40 [expr {$height + 5}] 0 0 0.25 0.25 {}\n"
     append sym "T {@name} -40 -40 0 0 0.25 0.25 {}\n"
+    return $sym
+}
+
+proc arlo::write_views {generator params directory} {
+    lassign [netlist_of $generator $params] name ports devices
+    set banner [view_banner $generator $params]
+    set sym [symbol_text $banner $ports]
 
     # schematic: ports as iopins, every device pin named by a label
     set sch "$banner\nG {}\nK {}\nV {}\nS {}\nE {}\n"

@@ -12,7 +12,7 @@ source [file join $root tests bench.tcl]
 set here [pwd]
 cd $work
 exec tclsh [file join $root tools build_views.tcl] xschem [file join $root cells clock4m.tcl]
-exec tclsh [file join $root blocks clock4m reference.tcl] xschem
+exec tclsh [file join $root blocks clock4m schematic.tcl] xschem
 exec [file join $root tools netlist.sh] xschem netlist 2>@1
 file mkdir benches build/xschem-home/.xschem
 set env(HOME) [file join $work build xschem-home]

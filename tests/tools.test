@@ -100,6 +100,17 @@ test views-5 {the view writer fails on an unknown generator, naming it} {
         [string match "*unknown generator 'bandgap'*" $::last_output]
 } {1 {} 1}
 
+test views-6 {the committed views hold a cell that a block uses, in either order of its two listings} {
+    set written {}
+    foreach {name list} [list block_second [file join $cases gallery_then_block.tcl] \
+                             block_first [file join $cases listed_twice.tcl]] {
+        set status [catch {exec tclsh [file join $root tools build_views.tcl] -committed \
+            [file join $work $name xschem] $list 2>@1} output]
+        lappend written $status [lsort [glob -nocomplain -tails -directory [file join $work $name xschem] *.sch]]
+    }
+    set written
+} {0 device_n_w1l0p5_f1_027eb0.sch 0 device_n_w1l0p5_f1_027eb0.sch}
+
 test netlist-1 {netlisting a folder without schematics fails} {
     file mkdir [file join $work nothing]
     list [catch {exec [file join $root tools netlist.sh] [file join $work nothing] [file join $work nothing_out] 2>@1} output] \

@@ -2,7 +2,9 @@
 # tools/drift_rtc.sh CONFIG BENCH CELL...
 # runs a bench with signoff sim on the schematic netlists of the cells with every res_xhigh_po
 # rewritten by tools/restore_rtc.tcl (the combined library's temperature coefficients restored),
-# at every corner of the configuration; fails when a rewrite or a run fails or prints nothing
+# at every corner of the configuration. It fails when a rewrite or a run fails, when the bench
+# prints nothing or prints drift_ppm at some corners only, when signoff sim reports a missed
+# row, and when a drift_ppm is past the drift row of signoff/clock4m.limits.toml.
 set -eu
 [ $# -ge 3 ] || { echo "usage: tools/drift_rtc.sh CONFIG BENCH CELL..." >&2; exit 1; }
 config=$1
@@ -32,6 +34,21 @@ done
 name=$(basename "$config" .toml)_rtc
 sed 's#^schematic = "build/netlist/{cell}.spice"$#schematic = "build/drift_rtc/netlist/{cell}.spice"#' \
     "$config" > "$out/$name.toml"
-signoff sim "$out/$name.toml" "$bench" --schematic --out "$out/sim" > "$out/sim.log" 2>&1 || {
-    cat "$out/sim.log"; echo "drift_rtc: signoff sim failed" >&2; exit 1; }
-grep "^$bench " "$out/sim.log" || { cat "$out/sim.log"; echo "drift_rtc: the bench printed no figures" >&2; exit 1; }
+# signoff sim exits non-zero on a crash and also when a row of the configuration is missed in
+# this view; either way the run fails, after its drift figures are judged
+sim_status=0
+signoff sim "$out/$name.toml" "$bench" --schematic --out "$out/sim" > "$out/sim.log" 2>&1 || sim_status=1
+cat "$out/sim.log"
+printed=$(grep -c "^$bench [^:]*:" "$out/sim.log" || true)
+[ "$printed" -gt 0 ] || { echo "drift_rtc: the bench printed no figures" >&2; exit 1; }
+drifts=$(grep -c "^$bench [^:]*:.*drift_ppm=" "$out/sim.log" || true)
+[ "$drifts" -eq 0 ] || [ "$drifts" -eq "$printed" ] || {
+    echo "drift_rtc: drift_ppm printed at $drifts of $printed corners" >&2; exit 1; }
+
+# every drift figure judged against the drift row
+status=0
+for value in $(grep "^$bench " "$out/sim.log" | grep -o 'drift_ppm=[^,]*' | cut -d= -f2); do
+    tclsh tools/reduce.tcl judge drift "$value" > /dev/null || status=1
+done
+[ $sim_status = 0 ] || { echo "drift_rtc: signoff sim reported a missed row or a failed run" >&2; status=1; }
+exit $status

@@ -1,4 +1,4 @@
-# sizes of the clock4m reference and ring as blocks/clock4m/reference.tcl draws them: device NAME TYPE W L ?COPIES?,
+# sizes of the clock4m reference and ring as blocks/clock4m/schematic.tcl draws them: device NAME TYPE W L ?COPIES?,
 # W of one finger or unit and L in um, copies counting fingers and mirror units
 
 # cascode biases

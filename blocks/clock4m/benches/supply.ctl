@@ -1,0 +1,34 @@
+* clock4m at 1.08, 1.2 and 1.32 V: frequency of eight output cycles after the start at each
+* supply; tools/reduce.tcl makes the sensitivity
+
+.nodeset v(xdut.xref.pg)=0.6 v(xdut.xref.n1)=0.45 v(xdut.xref.pc)=0.35 v(xdut.xref.nc)=0.75 v(xdut.xref.tg)=0.68 v(xdut.xref.ga)=0.9 v(xdut.xref.sum)=0.7
+.ic v(xdut.n0)=0 v(xdut.n1)=0.6 v(xdut.n2)=0 v(xdut.n3)=0.6 v(xdut.n4)=0
+
+.control
+set num_threads=1
+foreach supply 1.08 1.2 1.32
+  alterparam vdd=$supply
+  reset
+  set tag = v132
+  if $supply < 1.1
+    set tag = v108
+  end
+  if $supply = 1.2
+    set tag = v120
+  end
+
+  * the divider mis-toggles under a step above 1 ns, so the step is held at 0.5 ns
+  tran 0.5n 3.6u
+  let half = $supply / 2
+  let first = 0
+  let last = 0
+  meas tran first when v(clk)=$&half rise=1 td=0.8u
+  meas tran last when v(clk)=$&half rise=9 td=0.8u
+  let freq = 0
+  if last > first
+    let freq = 8 / (last - first)
+  end
+  let freq_mhz = freq / 1e6
+  echo "freq_mhz_$tag = $&freq_mhz"
+end
+.endc
