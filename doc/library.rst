@@ -417,7 +417,7 @@ Each mirror output has a row for the sigma of its ratio error over 30 fixed-seed
 
 The gm/ID and hand figures are from ``tclsh cells/benches/mirror_hand.tcl 1.08``, and the sample sigmas from the ``signoff run signoff/library.toml`` named above. The nfet figures lie within 13 % of the hand figure. The pfet figures lie at 0.7 to 0.9 times it, as the plan's own measurement leads one to expect: at a fixed current density the kit's pfet varied as 11.6 to 13.8 mV um for a pair of devices, against 15.4 mV um from its threshold term ("arlo-cells architecture", Starting figures).
 
-``tests/mirror_mismatch.test`` checks the netlist form against the layout. It runs 200 copies of the 1:1 nfet mirror in one operating point, each copy drawing its own offsets, on the schematic netlist, on the Magic extraction of its layout (devices only, in four runs of 50 copies), and on the schematic netlist with ``mult`` removed. In the run made for this section the sigmas were 7.24 % (schematic), 7.43 % (layout) and 10.67 % (``m`` alone) against a hand figure of 7.53 %. The schematic must lie within 25 % of the layout, both within 30 % of the hand figure, and the netlist with ``m`` alone must fail both comparisons.
+``tests/mirror_mismatch.test`` checks the netlist form against the layout. It runs 200 copies of the 1:1 nfet mirror in one operating point, each copy drawing its own offsets, on the schematic netlist, on the Magic extraction of its layout (devices only, in four runs of 50 copies), and on the schematic netlist with ``mult`` removed. Each run of ngspice gets its seed as ``.option seed`` in the deck (11 for the schematic runs, 11 to 14 for the four layout runs), because ngspice 45 ignores ``set rndseed`` in ``.spiceinit`` when it draws the kit's offsets: before this was found, two runs of one deck gave different offsets and a clean-clone CI run failed the ``m``-alone case once. ``tclsh tests/mirror_mismatch.test`` on the seeded decks gave 7.94 % (schematic), 7.55 % (layout) and 11.24 % (``m`` alone) against a hand figure of 7.53 %, the same in two runs. The test also runs ten copies twice with one seed, which must give equal offsets, and once with another seed, which must not. The schematic must lie within 25 % of the layout, both within 30 % of the hand figure, and the netlist with ``m`` alone must fail both comparisons.
 
 Pair bench
 ----------

@@ -72,6 +72,10 @@ foreach file [lsort [glob -directory $here *.test]] {
             lappend seen_misses "$name $test"
         }
     }
+    # a failure that is not a listed miss shows its tcltest report, even when the file exits 0
+    if {$status == 0 && $fail > $listed} {
+        puts [string trimright $output]
+    }
     puts "$name: $pass passed, [expr {$fail - $listed}] failed, $listed listed misses, $skip skipped"
     incr passed $pass
     incr failed [expr {$fail - $listed}]

@@ -119,6 +119,30 @@ proc sigma_of {netlist copies seeds} {
     return [mismatch::sigma $values]
 }
 
+# the seed: ten copies drawn twice with one seed must give the same offsets, and with
+# another seed other offsets
+proc draws {seed folder} {
+    global params work schematic
+    set deck [mismatch::mirror_deck "seed $seed" $params $schematic 10 1.08 tt_mm]
+    mismatch::samples [mismatch::run [file join $work $folder] $deck $seed] ratio_error 10 D2
+}
+set first [draws 11 seed_first]
+set again [draws 11 seed_again]
+set other [draws 12 seed_other]
+
+test seed-1 {one seed gives the same offsets in two runs} {
+    expr {$first eq $again}
+} 1
+
+test seed-2 {two seeds give different offsets} {
+    expr {$first ne $other}
+} 1
+
+test seed-3 {a seed that is not a positive integer is an error} {
+    list [catch {mismatch::ngspice [file join $work seed_x] "* title\n.end\n" x} message] $message \
+        [catch {mismatch::ngspice [file join $work seed_0] "* title\n.end\n" 0}]
+} {1 {the seed must be a positive integer, not 'x'} 1}
+
 set gm_id [mismatch::gm_id [mismatch::run [file join $work gm_id] [mismatch::gm_id_deck $params $schematic 1.08] 1]]
 set hand [mismatch::hand_sigma n 2 1 2 2 $gm_id]
 set from_schematic [sigma_of $schematic 200 11]

@@ -19,6 +19,16 @@ test runner-2 {a failing case that is not listed fails the run} {
     run_all unlisted
 } {1 {1 passed, 1 failed, 0 listed misses}}
 
+test runner-6 {a failing case that is not listed shows its tcltest report} {
+    catch {exec tclsh [file join $::root tests all.tcl] [file join $::cases unlisted] 2>@1} output
+    regexp -line {^==== \S+ FAILED$} $output
+} 1
+
+test runner-7 {a failing case that is listed keeps its report out of the log} {
+    catch {exec tclsh [file join $::root tests all.tcl] [file join $::cases miss] 2>@1} output
+    regexp -line {^==== \S+ FAILED$} $output
+} 0
+
 test runner-3 {a listed case that passes fails the run, so that the list is kept true} {
     lindex [run_all passing_miss] 0
 } 1

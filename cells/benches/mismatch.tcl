@@ -68,15 +68,21 @@ proc mismatch::outputs {normal} {
 }
 
 # run a deck in its own folder on one thread with a fixed seed, in the HSPICE-compatible mode
-# that signoff runs the kit in; returns whether ngspice
-# failed and what it printed
+# that signoff runs the kit in; returns whether ngspice failed and what it printed. The seed
+# goes into the deck as '.option seed', the second line: ngspice 45 draws the kit's agauss
+# offsets while it reads the deck, and 'set rndseed' in .spiceinit does not reach those
+# draws (two runs of one deck gave different offsets), while '.option seed' does
 proc mismatch::ngspice {folder deck seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "the seed must be a positive integer, not '$seed'"
+    }
     file mkdir $folder
+    set lines [split $deck \n]
     set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel $deck
+    puts -nonewline $channel [join [linsert $lines 1 ".option seed=$seed"] \n]
     close $channel
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset rndseed=$seed"
+    puts $channel "set num_threads=1\nset ngbehavior=hsa"
     close $channel
     set here [pwd]
     cd $folder
