@@ -82,7 +82,7 @@ reference: all
 # the clock's temperature bench with the combined library's resistor coefficients restored,
 # judged against the drift row
 drift-rtc: all
-	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/clock4m.toml temperature clock4m
+	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh -drift signoff/clock4m.toml temperature clock4m
 
 # the temperature bench at tt, its 27 C frequency and duty against the crossing count of
 # tools/crossings.py on the waveform that the same run wrote
@@ -122,7 +122,7 @@ reference-rtc: all
 	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/reference.toml reference reference
 crossings: all
 	signoff sim signoff/crossings.toml temperature --schematic
-	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/crossings.toml temperature clock4m
+	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh -drift signoff/crossings.toml temperature clock4m
 
 # the hand sizing of clock4m from the committed device table, and the table itself from ngspice
 sizing:

@@ -379,9 +379,9 @@ Doubling the W of the PTDC's series triode raises the frequency at tt to 9.30 MH
 Simulated reference
 -------------------
 
-``blocks/clock4m/benches/reference_tb.sch`` holds the reference's output at 0.78 V, the ring's rail at tt, steers the core to its running state with node sets, and prints I_REF, I_C1 and the supply current at 27 C, I_REF at -25 and 100 C, the slopes of I_REF and I_C1 from -25 to 100 C, and the supply coefficient of I_REF from 1.08 to 1.32 V at the worst of the three temperatures. ``make reference`` runs it with ``signoff sim --schematic`` at the five corners and at the passive crossings of ``signoff/reference.toml``, and ``make drift-rtc`` runs it again on the netlist with the combined library's resistor coefficients restored by ``tools/restore_rtc.tcl``.
+``blocks/clock4m/benches/reference_tb.sch`` holds the reference's output at 0.78 V, the ring's rail at tt, steers the core to its running state with node sets, and prints I_REF, I_C1 and the supply current at 27 C, I_REF at -25 and 100 C, the slopes of I_REF and I_C1 from -25 to 100 C, and the supply coefficient of I_REF from 1.08 to 1.32 V at the worst of the three temperatures. ``make reference`` runs it with ``signoff sim --schematic`` at the five corners and at the passive crossings of ``signoff/reference.toml``, and ``make reference-rtc`` runs it again on the netlist with the combined library's resistor coefficients restored by ``tools/restore_rtc.tcl``. The restored figures below were made by that run when it was still the ``make drift-rtc`` target, before the temperature bench existed; ``make drift-rtc`` now runs the temperature bench in the restored view, where ``tools/reduce.tcl drifts`` judges the drift that each corner prints against the drift row and fails on a corner that prints none.
 
-.. list-table:: ``make reference`` and ``make drift-rtc``, schematic
+.. list-table:: ``make reference`` and the restored view (then ``make drift-rtc``, now ``make reference-rtc``), schematic
    :header-rows: 1
 
    * - corner

@@ -20,7 +20,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - ngspice drops the temperature coefficients of the kit's behavioural res_xhigh_po, and the kit states tc1 as -2.47e-3 in the combined library and -1.47e-3 in the libs.ref card. With the PTDC at x = 0.55 of I_REF the box drift was 13 to 505 ppm/C on the kit's models and 1440 to 3737 ppm/C with the coefficients restored.
      - The drift row must pass in both views, ``signoff`` on the kit's models and ``make drift-rtc`` with the combined library's coefficients read from the kit file. x is capped near 0.15, the NTDC carries the supply coefficient, and the sizing script prints both views beside the libs.ref figure.
      - A tcltest of the resistor substitution that expects R(-25)/R(25) = 1.130 and R(100)/R(25) = 0.830 within 0.2 % and fails on 1.083 and 0.908. The gap between the views at tt is covered by the DR12 run, which replaces the x-based figure.
-     - exists: ``tests/restore_rtc.test`` holds the ratios, and ``make drift-rtc`` runs the reference bench in CI until the temperature bench exists
+     - exists: ``tests/restore_rtc.test`` holds the ratios, and ``make drift-rtc`` runs the temperature bench in CI in the restored view, each corner's drift judged against the row (``tests/reduce.test``, drifts cases)
    * - DR2
      - high
      - At ss, -25 C, 1.08 V with the constant-gm branch at zero, the ring ran on I_C2 alone at 1 to 2.3 MHz with a 50 % duty cycle. A settled figure judged on duty alone read 1.

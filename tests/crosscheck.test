@@ -68,6 +68,14 @@ test fail-4 {a waveform that crossings.py refuses fails} -body {
     compare agree_run.txt [file join $root tests cases crossings garbled.txt]
 } -match glob -result {1 {crossings.py failed on *garbled.txt*}}
 
+test twice-1 {a frequency printed twice with two values fails, naming both} -body {
+    compare twice_run.txt
+} -match glob -result {1 {*twice_run.txt prints freq_mhz_27 twice, as 4.0 and 8.0}}
+
+test twice-2 {the supply printed again with its value is read} -body {
+    status supply_again_run.txt
+} -result 0
+
 test usage-1 {one argument is refused with the usage line} -body {
     list [catch {exec tclsh [file join $root tools crosscheck.tcl] x 2>@1} output] [lindex [split $output \n] 0]
 } -result {1 {usage: tclsh tools/crosscheck.tcl RUN_LOG WAVEFORM ?TAG?}}

@@ -24,7 +24,7 @@ proc drift_rtc {args} {
 
 test refuse-1 {fewer than three arguments fail with the usage line} -body {
     drift_rtc config bench
-} -result {1 {usage: tools/drift_rtc.sh CONFIG BENCH CELL...}}
+} -result {1 {usage: tools/drift_rtc.sh [-drift] CONFIG BENCH CELL...}}
 
 test refuse-2 {a missing configuration fails, naming it} -body {
     drift_rtc [file join $cases no_such.toml] temperature clock4m

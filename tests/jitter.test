@@ -153,6 +153,24 @@ test fail-5 {too few arguments fail, naming what is missing} -body {
         [refused "jitter: the following arguments are required: --supply" [list $wave --start 0]]
 } -result {{1 1 0} {1 1 0} {1 1 0}}
 
+test sized-1 {a run whose log prints both noise currents once, positive, is read} -body {
+    dict get [read_case periodic.txt --sized-by [file join $cases sized_run.txt]] periods
+} -result 40
+
+test sized-2 {a log without the ring noise, with a zero feed noise, with the feed noise twice, or garbled, fails} -body {
+    set wave [file join $cases periodic.txt]
+    list [refused "jitter: *unsized_run.txt prints ring_noise_na 0 times, not once: the noise was not sized" \
+            [list $wave --start 0 --supply 1.2 --sized-by [file join $cases unsized_run.txt]]] \
+        [refused "jitter: *zero_run.txt: feed_noise_na is 0, not positive: the noise was not sized" \
+            [list $wave --start 0 --supply 1.2 --sized-by [file join $cases zero_run.txt]]] \
+        [refused "jitter: *twice_run.txt prints feed_noise_na 2 times, not once*" \
+            [list $wave --start 0 --supply 1.2 --sized-by [file join $cases twice_run.txt]]] \
+        [refused "jitter: *garbled_run.txt: ring_noise_na: '3.758.36' is not a number" \
+            [list $wave --start 0 --supply 1.2 --sized-by [file join $cases garbled_run.txt]]] \
+        [refused "jitter: cannot read */no_such_run.txt*" \
+            [list $wave --start 0 --supply 1.2 --sized-by [file join $work no_such_run.txt]]]
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
 test fail-6 {a garbled start or supply, or a supply of 0 V, fails} -body {
     set wave [file join $cases periodic.txt]
     list [refused "jitter: --start: '0.8u' is not a number" [list $wave --start 0.8u --supply 1.2]] \

@@ -330,6 +330,30 @@ test judge-5 {a value that is not a number fails} {
     fails {reduce::judge drift 1e3x} {drift value is '1e3x', not a number}
 } {1 1 REDUCE}
 
+# drifts of a signoff sim log
+
+test drifts-1 {1000 ppm/C passes and 1001 fails, in either order of the corners} {
+    list [reduce::drifts [file join $cases drifts_sim.txt] temperature] \
+        [reduce::drifts [file join $cases drifts_reversed_sim.txt] temperature]
+} {{{tt 1000 pass} {ss 1001 {drift 1001 is above the limit of 1000}}} {{ss 1001 {drift 1001 is above the limit of 1000}} {tt 1000 pass}}}
+
+test drifts-2 {a corner without drift_ppm fails, naming its line; drift_slope_ppm does not stand in} {
+    fails {reduce::drifts [file join $cases drifts_missing_sim.txt] temperature} {*drifts_missing_sim.txt line 3: temperature at ss prints no drift_ppm}
+} {1 1 REDUCE}
+
+test drifts-3 {a garbled drift is a failed verdict, not a pass} {
+    lindex [reduce::drifts [file join $cases drifts_garbled_sim.txt] temperature] 0
+} {tt 48x5.8 {drift value is '48x5.8', not a number}}
+
+test drifts-4 {a log without the bench's lines, or a missing log, fails} {
+    list [fails {reduce::drifts [file join $cases drifts_other_sim.txt] temperature} {*drifts_other_sim.txt has no figures of the temperature bench}] \
+        [fails {reduce::drifts [file join $cases no_such_sim.txt] temperature} {*no_such_sim.txt does not exist}]
+} {{1 1 REDUCE} {1 1 REDUCE}}
+
+test drifts-5 {a limits file without a drift row fails before any corner is judged} {
+    fails {reduce::drifts [file join $cases drifts_met_sim.txt] temperature [file join $cases .. sizing no_drift.toml]} {*no_drift.toml has no spec row drift}
+} {1 1 REDUCE}
+
 # the tool
 
 test tool-1 {the temperature mode prints only name = number lines} {
@@ -354,10 +378,17 @@ yield_pct = 75
 mean_mhz = 4.075
 sigma_pct = 4.190981908} {}}
 
+test tool-6 {the drifts mode prints every corner and fails when one is past the row} {
+    list [run drifts [file join $cases drifts_met_sim.txt] temperature] \
+        [run drifts [file join $cases drifts_sim.txt] temperature]
+} {{0 {drift at tt: 485.8 ppm/C, pass
+drift at sf: 769.6 ppm/C, pass} {}} {1 {drift at tt: 1000 ppm/C, pass
+drift at ss: 1001 ppm/C, drift 1001 is above the limit of 1000} {reduce: 1 of 2 drifts are past the drift row}}}
+
 test tool-5 {an unknown mode or a limits file in a mode that reads none fails} {
     list [lrange [run frequency [file join $cases supply_run.txt]] 0 1] \
         [run supply [file join $cases supply_run.txt] -limits [file join $cases no_duty.toml]]
-} {{1 {}} {1 {} {reduce: -limits applies to yield and judge only}}}
+} {{1 {}} {1 {} {reduce: -limits applies to yield, judge and drifts only}}}
 
 file delete -force $work
 cleanupTests

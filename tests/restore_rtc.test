@@ -307,11 +307,6 @@ test fail-2 {an unknown card fails, naming it} -body {
     refused card "*unknown card 'nokit'*" [list -card nokit [file join $cases schematic.spice]]
 } -result {1 0 1}
 
-test fail-3 {a kit file whose body model line is damaged fails, naming the line} -body {
-    refused garbled "*garbled_models.spice line 195: unbalanced brackets*" \
-        [list -models [file join $cases garbled_models.spice] [file join $cases schematic.spice]]
-} -result {1 0 1}
-
 # copies of the kit file with one part changed, written under the test's folder
 proc kit_copy {name from to} {
     global kit work
@@ -328,6 +323,15 @@ proc kit_copy {name from to} {
     close $channel
     return $path
 }
+
+test fail-3 {a kit file whose body model line is damaged fails, naming the line} -body {
+    set garbled [kit_copy garbled_models {^(\.model resbody r tc1 = \{[^\}]*)\}} {\1}]
+    set channel [open $kit]
+    set line [expr {[lsearch -regexp [split [read $channel] \n] {^\.model resbody r tc1 = }] + 1}]
+    close $channel
+    refused garbled "*garbled_models.spice line $line: unbalanced brackets*" \
+        [list -models $garbled [file join $cases schematic.spice]]
+} -result {1 0 1}
 
 test fail-4 {a kit file without the body's tc1, formula, subcircuit or a mismatch factor of 1 + x fails with its reason} -body {
     set netlist [file join $cases schematic.spice]

@@ -128,6 +128,12 @@ test box-2 {a stopped ring gives a definite failing drift, not zero} {
     sizing::box {0 0 0} 0 125
 } 1e6
 
+test settled-1 {a solver whose last step moved 1.1 uV has not converged, 0.9 uV has, in either sense} {
+    list [fails {sizing::settled gate_for 0.5000011 0.5} {no convergence of gate_for*}] \
+        [fails {sizing::settled drain_for 0.5 0.5000011} {no convergence of drain_for*}] \
+        [sizing::settled source_for 0.5000009 0.5] [sizing::settled source_for 0.5 0.5000009]
+} {{1 1 SIZING} {1 1 SIZING} {} {}}
+
 test slope-1 {the slope keeps its sign: a falling frequency is negative} {
     list [format %.6f [sizing::slope 4.1 3.9 4.0 125]] [format %.6f [sizing::slope 3.9 4.1 4.0 125]]
 } {-400.000000 400.000000}

@@ -22,14 +22,16 @@ proc crosscheck::positive {value what} {
     return [expr {double($value)}]
 }
 
-# the first value printed under each wanted name, as a dict
+# the value printed under each wanted name, as a dict; a name printed again must repeat its
+# value (the bench prints the supply once for each temperature)
 proc crosscheck::printed {text names where} {
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)(\s|$)} $line -> name value] && $name in $names
-                && ![dict exists $found $name]} {
-            dict set found $name $value
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)(\s|$)} $line -> name value] || $name ni $names} continue
+        if {[dict exists $found $name] && [dict get $found $name] ne $value} {
+            fail "$where prints $name twice, as [dict get $found $name] and $value"
         }
+        dict set found $name $value
     }
     foreach name $names {
         if {![dict exists $found $name]} {

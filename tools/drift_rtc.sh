@@ -1,12 +1,18 @@
 #!/bin/sh
-# tools/drift_rtc.sh CONFIG BENCH CELL...
+# tools/drift_rtc.sh [-drift] CONFIG BENCH CELL...
 # runs a bench with signoff sim on the schematic netlists of the cells with every res_xhigh_po
 # rewritten by tools/restore_rtc.tcl (the combined library's temperature coefficients restored),
 # at every corner of the configuration. It fails when a rewrite or a run fails, when the bench
-# prints nothing or prints drift_ppm at some corners only, when signoff sim reports a missed
-# row, and when a drift_ppm is past the drift row of signoff/clock4m.limits.toml.
+# prints nothing, and when signoff sim reports a missed row. With -drift, every corner must
+# print drift_ppm, and each is judged against the drift row of signoff/clock4m.limits.toml by
+# tools/reduce.tcl drifts.
 set -eu
-[ $# -ge 3 ] || { echo "usage: tools/drift_rtc.sh CONFIG BENCH CELL..." >&2; exit 1; }
+drift=0
+if [ "${1:-}" = -drift ]; then
+    drift=1
+    shift
+fi
+[ $# -ge 3 ] || { echo "usage: tools/drift_rtc.sh [-drift] CONFIG BENCH CELL..." >&2; exit 1; }
 config=$1
 bench=$2
 shift 2
@@ -41,14 +47,10 @@ signoff sim "$out/$name.toml" "$bench" --schematic --out "$out/sim" > "$out/sim.
 cat "$out/sim.log"
 printed=$(grep -c "^$bench [^:]*:" "$out/sim.log" || true)
 [ "$printed" -gt 0 ] || { echo "drift_rtc: the bench printed no figures" >&2; exit 1; }
-drifts=$(grep -c "^$bench [^:]*:.*drift_ppm=" "$out/sim.log" || true)
-[ "$drifts" -eq 0 ] || [ "$drifts" -eq "$printed" ] || {
-    echo "drift_rtc: drift_ppm printed at $drifts of $printed corners" >&2; exit 1; }
 
-# every drift figure judged against the drift row
 status=0
-for value in $(grep "^$bench " "$out/sim.log" | grep -o 'drift_ppm=[^,]*' | cut -d= -f2); do
-    tclsh tools/reduce.tcl judge drift "$value" > /dev/null || status=1
-done
+if [ $drift = 1 ]; then
+    tclsh tools/reduce.tcl drifts "$out/sim.log" "$bench" || status=1
+fi
 [ $sim_status = 0 ] || { echo "drift_rtc: signoff sim reported a missed row or a failed run" >&2; status=1; }
 exit $status

@@ -1,4 +1,5 @@
 # tclsh tools/reduce.tcl temperature|supply|startup|yield FILE ?-limits PATH? | judge ROW VALUE ?-limits PATH?
+#     | drifts SIM_LOG BENCH ?-limits PATH?
 
 namespace eval reduce {
     variable here [file dirname [file normalize [info script]]]
@@ -162,12 +163,20 @@ proc reduce::limits_path {} {
     file join $root signoff clock4m.limits.toml
 }
 
+# the bounds of the wanted rows from sizing.tcl's reader of the limits file, its errors as ours
+proc reduce::bounds {path wanted} {
+    if {[catch {sizing::load_limits $path $wanted} limits]} {
+        fail $limits
+    }
+    return $limits
+}
+
 proc reduce::yield {path {limits ""}} {
     variable stopped
     if {$limits eq ""} {
         set limits [limits_path]
     }
-    set band [dict get [sizing::load_limits $limits] frequency]
+    set band [dict get [bounds $limits {frequency {min max}}] frequency]
     set samples {}
     set index 0
     foreach line [read_lines $path] {
@@ -199,49 +208,16 @@ proc reduce::yield {path {limits ""}} {
         mean_mhz [figure $mean] sigma_pct [figure $sigma]]
 }
 
-# the duty row is not among the rows of sizing::load_limits, so its min and max are taken here
-proc reduce::duty_limits {path} {
-    set table ""
-    set keys {}
-    set found ""
-    foreach line [concat [read_lines $path] {{[[end]]}}] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$table eq {[[spec]]} && [dict exists $keys name] && [dict get $keys name] eq {"duty"}} {
-                set found $keys
-                break
-            }
-            set table $line
-            set keys {}
-        } elseif {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key value]} {
-            dict set keys $key $value
-        }
-    }
-    if {$found eq ""} {
-        fail "$path has no spec row duty"
-    }
-    set bounds {}
-    foreach key {min max} {
-        if {![dict exists $found $key]} {
-            fail "$path: spec row duty has no $key"
-        }
-        decimal [dict get $found $key] "$path: duty $key"
-        dict set bounds $key [dict get $found $key]
-    }
-    return $bounds
-}
-
 proc reduce::judge {row value {limits ""}} {
     variable least_yield_pct
     if {$limits eq ""} {
         set limits [limits_path]
     }
+    set keys {frequency {min max} duty {min max} drift {max} supply {max} current {max}}
     if {$row eq "yield"} {
         set bounds [list min $least_yield_pct]
-    } elseif {$row eq "duty"} {
-        set bounds [duty_limits $limits]
-    } elseif {$row in {frequency drift supply current}} {
-        set bounds [dict get [sizing::load_limits $limits] $row]
+    } elseif {[dict exists $keys $row]} {
+        set bounds [dict get [bounds $limits [list $row [dict get $keys $row]]] $row]
     } else {
         fail "no row '$row' to judge, only frequency, drift, supply, current, duty and yield"
     }
@@ -255,9 +231,37 @@ proc reduce::judge {row value {limits ""}} {
     return pass
 }
 
+# the drift_ppm that signoff sim printed for a bench at each corner, in lines
+# 'BENCH CORNER: name=value, ...', each judged against the drift row; returns
+# {corner value verdict} for each corner, where verdict is pass or the judge's reason (a
+# value past the row or not a number). A log without such lines, or a line without drift_ppm,
+# is an error
+proc reduce::drifts {path bench {limits ""}} {
+    if {$limits eq ""} {
+        set limits [limits_path]
+    }
+    # a limits file without its drift row fails here, before any corner is judged
+    bounds $limits {drift {max}}
+    set results {}
+    set index 0
+    foreach line [read_lines $path] {
+        incr index
+        if {![regexp {^(\S+) (\S+): (.*)$} $line -> name corner figures] || $name ne $bench} continue
+        if {![regexp {(?:^|, )drift_ppm=([^,]*)} $figures -> value]} {
+            fail "$path line $index: $bench at $corner prints no drift_ppm"
+        }
+        catch {judge drift $value $limits} verdict
+        lappend results [list $corner $value $verdict]
+    }
+    if {![llength $results]} {
+        fail "$path has no figures of the $bench bench"
+    }
+    return $results
+}
+
 proc reduce::main {arguments} {
     set usage "usage: tclsh tools/reduce.tcl temperature|supply|startup|yield FILE ?-limits PATH?\
-        | judge ROW VALUE ?-limits PATH?"
+        | judge ROW VALUE ?-limits PATH? | drifts SIM_LOG BENCH ?-limits PATH?"
     set limits ""
     set words {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
@@ -272,8 +276,8 @@ proc reduce::main {arguments} {
         }
     }
     set arguments [lassign $words mode]
-    if {$limits ne "" && $mode ni {yield judge}} {
-        fail "-limits applies to yield and judge only"
+    if {$limits ne "" && $mode ni {yield judge drifts}} {
+        fail "-limits applies to yield, judge and drifts only"
     }
     switch -- $mode {
         temperature - supply - startup {
@@ -293,6 +297,24 @@ proc reduce::main {arguments} {
                 fail $usage
             }
             puts [judge {*}$arguments $limits]
+            return
+        }
+        drifts {
+            if {[llength $arguments] != 2} {
+                fail $usage
+            }
+            set missed 0
+            set results [drifts {*}$arguments $limits]
+            foreach result $results {
+                lassign $result corner value verdict
+                puts "drift at $corner: $value ppm/C, $verdict"
+                if {$verdict ne "pass"} {
+                    incr missed
+                }
+            }
+            if {$missed} {
+                fail "$missed of [llength $results] drifts are past the drift row"
+            }
             return
         }
         default {

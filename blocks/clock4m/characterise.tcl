@@ -157,22 +157,32 @@ proc characterise::device_deck {sizes corner temp folder} {
     return [join $lines \n]\n
 }
 
-proc characterise::ring_deck {sizes corner temp current} {
+# the ring's inverters and node loads on a rail, its nodes named PREFIX0 ...; returns the lines
+# and the initial conditions that hold the nodes apart, odd nodes at high and even ones at 0
+proc characterise::ring_lines {sizes rail prefix high} {
     set stages [expr {int([dict get $sizes ring stages])}]
     set node [dict get $sizes ring node]
-    set rail [dict get $sizes ring rail]
     lassign [sizing::geometry $sizes Mrn] - wn ln
     lassign [sizing::geometry $sizes Mrp] - wp lp
-    set lines [list "* ring of $stages stages fed $current A at $corner, $temp C" ".lib [kit] $corner" \
-        ".temp $temp" "Vdd vdd 0 1.2" "Ir vdd vr $current" "Cvr vr 0 $rail"]
+    set lines {}
     set initial {}
     for {set k 0} {$k < $stages} {incr k} {
-        set in n$k
-        set out n[expr {($k + 1) % $stages}]
-        lappend lines "XP$k $out $in vr vr [model pfet] W=$wp L=$lp nf=1 mult=1 m=1" \
+        set in $prefix$k
+        set out $prefix[expr {($k + 1) % $stages}]
+        lappend lines "XP$k $out $in $rail $rail [model pfet] W=$wp L=$lp nf=1 mult=1 m=1" \
             "XN$k $out $in 0 0 [model nfet] W=$wn L=$ln nf=1 mult=1 m=1" "C$k $out 0 $node"
-        lappend initial "v(n$k)=[expr {$k % 2 ? 0.7 : 0}]"
+        lappend initial "v($prefix$k)=[expr {$k % 2 ? $high : 0}]"
     }
+    return [list $lines $initial]
+}
+
+proc characterise::ring_deck {sizes corner temp current} {
+    set stages [expr {int([dict get $sizes ring stages])}]
+    set rail [dict get $sizes ring rail]
+    set lines [list "* ring of $stages stages fed $current A at $corner, $temp C" ".lib [kit] $corner" \
+        ".temp $temp" "Vdd vdd 0 1.2" "Ir vdd vr $current" "Cvr vr 0 $rail"]
+    lassign [ring_lines $sizes vr n 0.7] ring initial
+    lappend lines {*}$ring
 
     # f from ten periods after the rail has settled
     lappend lines ".ic [join $initial { }]" .control "tran 1n 6u" \
@@ -246,22 +256,12 @@ proc characterise::reference_op {sizes corner temps vdd rscale view vout} {
 # the reference feeding the ring, started from the reference's operating point with the ring
 # nodes held apart, so the core begins in its running state
 proc characterise::reference_ring {sizes corner temp vdd rscale view} {
-    set stages [expr {int([dict get $sizes ring stages])}]
-    set node [dict get $sizes ring node]
     set rail [dict get $sizes ring rail]
-    lassign [sizing::geometry $sizes Mrn] - wn ln
-    lassign [sizing::geometry $sizes Mrp] - wp lp
     set lines [list "* clock4m reference and ring at $corner, $temp C, $vdd V, R x $rscale, $view view" \
         ".lib [kit] $corner" ".temp $temp" {*}[reference_lines $sizes $rscale $view] \
         "Vdd vdd 0 $vdd" "Cvr out 0 $rail"]
-    set initial {}
-    for {set k 0} {$k < $stages} {incr k} {
-        set in ring$k
-        set out ring[expr {($k + 1) % $stages}]
-        lappend lines "XP$k $out $in out out [model pfet] W=$wp L=$lp nf=1 mult=1 m=1" \
-            "XN$k $out $in 0 0 [model nfet] W=$wn L=$ln nf=1 mult=1 m=1" "C$k $out 0 $node"
-        lappend initial "v(ring$k)=[expr {$k % 2 ? 0.6 : 0}]"
-    }
+    lassign [ring_lines $sizes out ring 0.6] ring initial
+    lappend lines {*}$ring
     lappend lines [nodeset $vdd] ".ic [join $initial { }]" .control "tran 1n 8u" \
         "meas tran first when v(ring0)=0.3 rise=30" "meas tran last when v(ring0)=0.3 rise=50" \
         "meas tran vr avg v(out) from=4u to=8u" "meas tran idd avg i(vdd) from=4u to=8u" \

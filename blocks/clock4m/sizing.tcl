@@ -278,7 +278,9 @@ proc sizing::figures {figures keys where} {
 }
 
 # the rows of the specification that the hand figures are judged on
-proc sizing::load_limits {path} {
+# the bounds of spec rows of a limits file as a dict row -> key -> number; wanted pairs each
+# row name with the keys it must have, and a row or key missing is an error
+proc sizing::load_limits {path {wanted {frequency {min max} drift {max} supply {max} current {max}}}} {
     if {![file isfile $path]} {
         fail "$path does not exist"
     }
@@ -309,7 +311,7 @@ proc sizing::load_limits {path} {
         dict set row $key $value
     }
     set limits {}
-    foreach {name keys} {frequency {min max} drift {max} supply {max} current {max}} {
+    foreach {name keys} $wanted {
         if {![dict exists $rows $name]} {
             fail "$path has no spec row $name"
         }
@@ -397,16 +399,27 @@ proc sizing::gate_for {p current vs {vd {}}} {
     set theta [dict get $p theta]
     set i [expr {$current / [dict get $p is]}]
     set vg [gate $p [expr {$vs + $ut * [voltage $i $m]}]]
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < 50} {incr k} {
         set drain [expr {$vd eq "" ? $vg : $vd}]
         set shifted [at_drain $p [expr {$drain - $vs}]]
         set vp [pinch $shifted $vg]
         set qf [charge [expr {($vp - $vs) / $ut}] $m]
         set qr [charge [expr {($vp - $drain) / $ut}] $m]
         set forward [expr {$i * (1.0 + $theta * ($qf + $qr)) + $qr * $qr + $qr}]
+        set previous $vg
         set vg [gate $shifted [expr {$vs + $ut * [voltage $forward $m]}]]
+        if {abs($vg - $previous) < 1e-9} break
     }
+    settled gate_for $vg $previous
     return $vg
+}
+
+# a fixed-point solver whose last step moved its voltage more than 1 uV has not converged (each
+# stops at a step under 1 nV, or after 50 steps)
+proc sizing::settled {solver value previous} {
+    if {abs($value - $previous) > 1e-6} {
+        fail "no convergence of $solver: its last step moved [format %.3g [expr {$value - $previous}]] V"
+    }
 }
 
 # source voltage of a saturated device that carries a current
@@ -417,13 +430,16 @@ proc sizing::source_for {p current vg vd} {
     set i [expr {$current / [dict get $p is]}]
     set vs 0.0
     set qf 0.0
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < 50} {incr k} {
         set vp [pinch [at_drain $p [expr {$vd - $vs}]] $vg]
         set qr [charge [expr {($vp - $vd) / $ut}] $m]
         set forward [expr {$i * (1.0 + $theta * ($qf + $qr)) + $qr * $qr + $qr}]
+        set previous $vs
         set vs [expr {$vp - $ut * [voltage $forward $m]}]
         set qf [charge [expr {($vp - $vs) / $ut}] $m]
+        if {abs($vs - $previous) < 1e-9} break
     }
+    settled source_for $vs $previous
     return $vs
 }
 
@@ -436,16 +452,19 @@ proc sizing::drain_for {p current vg vs} {
     set i [expr {$current / [dict get $p is]}]
     set vd $vs
     set qr 0.0
-    for {set k 0} {$k < 10} {incr k} {
+    for {set k 0} {$k < 50} {incr k} {
         set vp [pinch [at_drain $p [expr {$vd - $vs}]] $vg]
         set qf [charge [expr {($vp - $vs) / $ut}] $m]
         set reverse [expr {$qf * $qf + $qf - $i * (1.0 + $theta * ($qf + $qr))}]
         if {$reverse <= 0} {
             return ""
         }
+        set previous $vd
         set vd [expr {$vp - $ut * [voltage $reverse $m]}]
         set qr [charge [expr {($vp - $vd) / $ut}] $m]
+        if {abs($vd - $previous) < 1e-9} break
     }
+    settled drain_for $vd $previous
     return $vd
 }
 

@@ -32,9 +32,9 @@ Vheld held 0 dc {vr_trip} ac 1
 Hheld ring_current 0 Vheld 1
 
 * both references steered to their running state, the ring nodes held apart
-.nodeset v(xdut.xref.pg)=0.6 v(xdut.xref.n1)=0.45 v(xdut.xref.pc)=0.35 v(xdut.xref.nc)=0.75 v(xdut.xref.tg)=0.68 v(xdut.xref.ga)=0.9 v(xdut.xref.sum)=0.7
+.include core_nodeset.spice
 .nodeset v(xfeed.pg)=0.6 v(xfeed.n1)=0.45 v(xfeed.pc)=0.35 v(xfeed.nc)=0.75 v(xfeed.tg)=0.68 v(xfeed.ga)=0.9 v(xfeed.sum)=0.7
-.ic v(xdut.n0)=0 v(xdut.n1)=0.6 v(xdut.n2)=0 v(xdut.n3)=0.6 v(xdut.n4)=0
+.include ring_ic.spice
 
 * the default reltol leaves a period error of about 55 ps rms that beats with the 1 ns noise
 * samples, so it is tightened to bring the floor to a few ps

@@ -5,7 +5,7 @@
 
 .param start=0 kick=0
 Ikick 0 xdut.n1 pulse(0 {kick} 20n 1n 1n 3n 1)
-.nodeset v(xdut.xref.pg)=0.6 v(xdut.xref.n1)=0.45 v(xdut.xref.pc)=0.35 v(xdut.xref.nc)=0.75 v(xdut.xref.tg)=0.68 v(xdut.xref.ga)=0.9 v(xdut.xref.sum)=0.7
+.include core_nodeset.spice
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * clock4m at 1.08, 1.2 and 1.32 V: frequency of eight output cycles after the start at each
 * supply; tools/reduce.tcl makes the sensitivity
 
-.nodeset v(xdut.xref.pg)=0.6 v(xdut.xref.n1)=0.45 v(xdut.xref.pc)=0.35 v(xdut.xref.nc)=0.75 v(xdut.xref.tg)=0.68 v(xdut.xref.ga)=0.9 v(xdut.xref.sum)=0.7
-.ic v(xdut.n0)=0 v(xdut.n1)=0.6 v(xdut.n2)=0 v(xdut.n3)=0.6 v(xdut.n4)=0
+.include core_nodeset.spice
+.include ring_ic.spice
 
 .control
 set num_threads=1

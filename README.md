@@ -18,7 +18,7 @@ Run the tests:
 
 | target | what it does |
 |---|---|
-| `make` | builds every layout listed in `cells/library.tcl` into `build/mag/` and every schematic, symbol and netlist into `build/xschem/` and `build/netlist/` |
+| `make` | builds every layout listed in `cells/library.tcl` and `cells/clock4m.tcl` into `build/mag/`, every schematic and symbol (the clock4m reference and block from `blocks/clock4m/schematic.tcl`) into `build/xschem/` and their netlists into `build/netlist/`, and netlists each testbench of `blocks/*/benches/` into `build/benches/` |
 | `make signoff` | `make`, then `signoff run` on signoff/library.toml and signoff/clock4m.toml |
 | `make test` | the tcltests in `tests/`, ending on a line `N passed, N failed, N listed misses`; a listed miss is a failing case kept in `tests/misses` with its reason |
 | `make check-guards` | the guard ring check on every built layout, blocks read through their subcells |
