@@ -110,18 +110,25 @@ jitter: all
 ring-bulk: all
 	tclsh blocks/clock4m/ideal_feed.tcl build/netlist/clock4m.spice build/study
 	cp blocks/clock4m/benches/feed.sp build/study/feed_vr.sp
+	cp blocks/clock4m/benches/supply.ctl blocks/clock4m/benches/core_nodeset.spice blocks/clock4m/benches/ring_ic.spice build/study/
 	sed -e '1s/^\* clock4m_feed_vr: /* clock4m_feed_vdd (written by make ring-bulk from feed.sp): /' \
 		-e 's/^xdut vdd 0 clk clock4m_feed_vr$$/xdut vdd 0 clk clock4m_feed_vdd/' \
 		blocks/clock4m/benches/feed.sp > build/study/feed_vdd.sp
 	grep -q '^xdut vdd 0 clk clock4m_feed_vdd$$' build/study/feed_vdd.sp
 	signoff sim signoff/ring_bulk.toml feed_vr feed_vdd --schematic --at temp=-25,27,100
 
-# the reference bench in the same view, and the temperature bench at the passive crossings in
-# both views; run once outside CI
+# the reference bench in the same view; run once outside CI
 reference-rtc: all
 	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh signoff/reference.toml reference reference
+
+# the temperature bench at the passive crossings in both views, every crossing's drift judged
+# against the drift row
 crossings: all
-	signoff sim signoff/crossings.toml temperature --schematic
+	mkdir -p build/crossings
+	signoff sim signoff/crossings.toml temperature --schematic --out build/crossings/sim > build/crossings/kit.txt 2>&1 \
+		|| { cat build/crossings/kit.txt; exit 1; }
+	cat build/crossings/kit.txt
+	tclsh tools/reduce.tcl drifts build/crossings/kit.txt temperature signoff/crossings.toml
 	PDK_ROOT=$(PDK_ROOT) tools/drift_rtc.sh -drift signoff/crossings.toml temperature clock4m
 
 # the hand sizing of clock4m from the committed device table, and the table itself from ngspice

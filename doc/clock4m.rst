@@ -150,6 +150,8 @@ The frequency row is judged at tt only (3.977 MHz against 3.8 to 4.2 MHz). At tt
 
 All 40 mismatch samples of the startup bench at ss, -25 C, 1.08 V settle (share 1.0 against 0.975). Their ramp-to-steady frequency ratio lies within 0.99998 to 1.0059 and their core current ratio within 1.00003 to 1.0081. The steady frequencies spread from 3.10 to 5.22 MHz (sigma over mean 10.7 %), the core currents from 0.225 to 0.489 uA, and the outputs start 0.68 to 2.54 us after the ramp begins and 42 to 224 ns into the steady run.
 
+``make crossings`` runs the temperature bench at the passive crossings of ``signoff/crossings.toml`` in both resistor views, and ``tools/reduce.tcl drifts`` judges the drift of every crossing in each view against the drift row; a crossing of the configuration that prints no figure fails it. CI runs it. The figures below are from ``make crossings`` on the commit that added the kit view's judgement and put the target in CI; the run before that commit, which judged only the restored view, gave the same figures to the digits given.
+
 .. list-table:: Passive crossings, ``make crossings``, drift in ppm/C
    :header-rows: 1
 
@@ -189,7 +191,7 @@ All 40 mismatch samples of the startup bench at ss, -25 C, 1.08 V settle (share 
 Ring bulk
 ~~~~~~~~~
 
-``make ring-bulk`` replaces the reference with an ideal 3.32 uA source into VR and runs the supply sweep at the five corners and -25, 27 and 100 C, once with the ring pfets' bulk on VR as drawn and once with it on VDD. On VR the sensitivity is 1.3 to 2.4 %/V and VR moves by under 0.2 mV over 1.08 to 1.32 V. On VDD it is 3.9 to 15.9 %/V, worst at sf and -25 C, because the pfets' back bias moves VR by 33 mV at ss and -25 C and by 37 mV at sf and -25 C.
+``make ring-bulk`` replaces the reference with an ideal 3.32 uA source into VR and runs the supply bench's own control block (``blocks/clock4m/benches/feed.sp`` includes ``supply.ctl``, which prints the mean of VR beside each frequency) at the five corners and -25, 27 and 100 C, once with the ring pfets' bulk on VR as drawn and once with it on VDD. On VR the sensitivity is 1.3 to 2.4 %/V and VR moves by under 0.2 mV over 1.08 to 1.32 V. On VDD it is 3.9 to 15.9 %/V, worst at sf and -25 C, because the pfets' back bias moves VR by 33 mV at ss and -25 C and by 37 mV at sf and -25 C.
 
 .. list-table:: Supply sensitivity with an ideal feed, %/V, at -25, 27 and 100 C
    :header-rows: 1
@@ -256,8 +258,8 @@ Each bench was timed once with ``signoff sim --schematic -j 1`` on this machine.
      - CPU time in CI
    * - temperature
      - 15.5 s (six transients of 3.6 us)
-     - 5 in the spec, 27 in the faults, 5 in ``make drift-rtc``, 1 in ``make crosscheck``
-     - 9.8 min
+     - 5 in the spec, 27 in the faults, 5 in ``make drift-rtc``, 14 in ``make crossings``, 1 in ``make crosscheck``
+     - 13.4 min
    * - supply
      - 9.2 s (three transients)
      - 15 in the spec

@@ -62,7 +62,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - The planned passive crossings were the harmless pairings. ss with low resistance raises x and moved ss drift to about +995 ppm/C, and ff with high resistance gave about -956 ppm/C.
      - The crossings include ss and ff with both resistor corners, and the sizing script prints them.
      - The temperature bench at ss with res low and at ff with res high, recorded in doc/.
-     - exists: ``make crossings`` runs the temperature bench at every crossing in both views, worst 835 ppm/C at fs with high resistance (kit view) and 813 ppm/C at ff with high resistance (restored)
+     - exists: ``make crossings``, which CI runs, judges the temperature bench's drift at every crossing in both views against the drift row, worst 835 ppm/C at fs with high resistance (kit view) and 813 ppm/C at ff with high resistance (restored)
    * - DR9
      - medium
      - The locked rows, the project's own drift check and the faults need about 340 transient runs rather than 100, and a 200-sample datasheet over every condition would take 21,000 runs.
@@ -134,7 +134,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - The compensation names sf with low resistance and fs with high resistance as adverse, but the crossings run only ss and ff and the locked corners set no resistor corner. At sf with R 15 % low, I_C1 rises 1.38 times and x goes from 0.15 to 0.196, which raises the coefficient of I_REF by about 220 ppm/C and that of frequency by about 185, so the expected 950 ppm/C (+700 and half the 500 ppm/C gap) becomes about 1137 ppm/C, a miss, while ss needs only 180 ppm/C more than tt and passes. This holds as a reading of the plan's figures, and a simulation to confirm it is not run yet because clock4m is not built.
      - The clock4m description carries the rule that the crossings include sf with low resistance and fs with high resistance. The temperature bench, which measures drift, runs every passive crossing in both resistor views instead of the shortest bench.
      - The temperature bench at sf with res low and at fs with res high, in both resistor views.
-     - exists: ``make crossings`` gives 480 and 621 ppm/C at sf with low resistance and 835 and 669 ppm/C at fs with high resistance (kit and restored views)
+     - exists: ``make crossings``, which CI runs and which judges each drift against the row, gives 480 and 621 ppm/C at sf with low resistance and 835 and 669 ppm/C at fs with high resistance (kit and restored views)
    * - feasibility study of the reference
      - high
      - The plan's first reference, a poly-only PTDC carrying about 40 % of I_REF with an NTDC gated by two stacked weak-inversion VGS, failed the drift and supply rows at schematic level in both resistor views (see DR17). The study tried three sizings at all five corners with kit devices, no layout and no mismatch.

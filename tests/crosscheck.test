@@ -58,11 +58,11 @@ test fail-1 {a missing log or waveform fails, naming it} -body {
 
 test fail-2 {a log without the duty line fails, naming it} -body {
     compare no_duty_run.txt
-} -match glob -result {1 {*prints no duty_pct_27}}
+} -match glob -result {1 {*no_duty_run.txt has no duty_pct_27}}
 
 test fail-3 {a garbled frequency or a zero supply fails, naming the figure} -body {
     list [compare garbled_run.txt] [compare zero_supply_run.txt]
-} -match glob -result {{1 {freq_mhz_27 in *garbled_run.txt is '4.O', not a positive number}} {1 {supply in *zero_supply_run.txt is '0', not a positive number}}}
+} -match glob -result {{1 {*garbled_run.txt: freq_mhz_27 is '4.O', not a number}} {1 {supply in *zero_supply_run.txt is 0.0, not positive}}}
 
 test fail-4 {a waveform that crossings.py refuses fails} -body {
     compare agree_run.txt [file join $root tests cases crossings garbled.txt]
@@ -70,7 +70,7 @@ test fail-4 {a waveform that crossings.py refuses fails} -body {
 
 test twice-1 {a frequency printed twice with two values fails, naming both} -body {
     compare twice_run.txt
-} -match glob -result {1 {*twice_run.txt prints freq_mhz_27 twice, as 4.0 and 8.0}}
+} -match glob -result {1 {*twice_run.txt: freq_mhz_27 is printed twice, as 4.0 and 8.0}}
 
 test twice-2 {the supply printed again with its value is read} -body {
     status supply_again_run.txt

@@ -330,29 +330,71 @@ test judge-5 {a value that is not a number fails} {
     fails {reduce::judge drift 1e3x} {drift value is '1e3x', not a number}
 } {1 1 REDUCE}
 
-# drifts of a signoff sim log
+# the reader of printed figures
+
+test printed-1 {a meas line's window after its number is read past, and another tail fails} {
+    list [reduce::printed [list "supply = 1.200000e+00 from=  5.000000e-07 to=  3.600000e-06" "freq = 4.0"] {supply freq} meas] \
+        [fails {reduce::printed [list "freq = 4.0 MHz"] freq tail} {tail: freq is '4.0 MHz', not a number}]
+} {{supply 1.2 freq 4.0} {1 1 REDUCE}}
+
+test printed-2 {a negative figure or one without its number fails} {
+    list [fails {reduce::printed [list "freq = -4.0"] freq sign} {sign: freq is -4.0, below 0}] \
+        [fails {reduce::printed [list "freq = "] freq empty} {empty: freq is '', not a number}]
+} {{1 1 REDUCE} {1 1 REDUCE}}
+
+# drifts of a signoff sim log, against the corners of a configuration
+
+set tt_ss [file join $cases drifts_tt_ss.toml]
+set tt_sf [file join $cases drifts_tt_sf.toml]
 
 test drifts-1 {1000 ppm/C passes and 1001 fails, in either order of the corners} {
-    list [reduce::drifts [file join $cases drifts_sim.txt] temperature] \
-        [reduce::drifts [file join $cases drifts_reversed_sim.txt] temperature]
+    list [reduce::drifts [file join $cases drifts_sim.txt] temperature $tt_ss] \
+        [reduce::drifts [file join $cases drifts_reversed_sim.txt] temperature $tt_ss]
 } {{{tt 1000 pass} {ss 1001 {drift 1001 is above the limit of 1000}}} {{ss 1001 {drift 1001 is above the limit of 1000}} {tt 1000 pass}}}
 
 test drifts-2 {a corner without drift_ppm fails, naming its line; drift_slope_ppm does not stand in} {
-    fails {reduce::drifts [file join $cases drifts_missing_sim.txt] temperature} {*drifts_missing_sim.txt line 3: temperature at ss prints no drift_ppm}
+    fails {reduce::drifts [file join $cases drifts_missing_sim.txt] temperature $tt_ss} {*drifts_missing_sim.txt line 3: temperature at ss prints no drift_ppm}
 } {1 1 REDUCE}
 
 test drifts-3 {a garbled drift is a failed verdict, not a pass} {
-    lindex [reduce::drifts [file join $cases drifts_garbled_sim.txt] temperature] 0
+    lindex [reduce::drifts [file join $cases drifts_garbled_sim.txt] temperature $tt_ss] 0
 } {tt 48x5.8 {drift value is '48x5.8', not a number}}
 
 test drifts-4 {a log without the bench's lines, or a missing log, fails} {
-    list [fails {reduce::drifts [file join $cases drifts_other_sim.txt] temperature} {*drifts_other_sim.txt has no figures of the temperature bench}] \
-        [fails {reduce::drifts [file join $cases no_such_sim.txt] temperature} {*no_such_sim.txt does not exist}]
+    list [fails {reduce::drifts [file join $cases drifts_other_sim.txt] temperature $tt_ss} {*drifts_other_sim.txt has no figures of the temperature bench}] \
+        [fails {reduce::drifts [file join $cases no_such_sim.txt] temperature $tt_ss} {*no_such_sim.txt does not exist}]
 } {{1 1 REDUCE} {1 1 REDUCE}}
 
 test drifts-5 {a limits file without a drift row fails before any corner is judged} {
-    fails {reduce::drifts [file join $cases drifts_met_sim.txt] temperature [file join $cases .. sizing no_drift.toml]} {*no_drift.toml has no spec row drift}
+    fails {reduce::drifts [file join $cases drifts_met_sim.txt] temperature $tt_sf [file join $cases .. sizing no_drift.toml]} {*no_drift.toml has no spec row drift}
 } {1 1 REDUCE}
+
+test drifts-6 {a corner of the configuration that printed nothing fails, naming it} {
+    fails {reduce::drifts [file join $cases drifts_short_sim.txt] temperature $tt_ss} {*drifts_short_sim.txt has no figures of the temperature bench at ss}
+} {1 1 REDUCE}
+
+test drifts-7 {a corner printed twice fails, naming its line} {
+    fails {reduce::drifts [file join $cases drifts_repeated_sim.txt] temperature $tt_ss} {*drifts_repeated_sim.txt line 4: temperature at tt is printed twice}
+} {1 1 REDUCE}
+
+test drifts-8 {a corner that the configuration does not name fails} {
+    fails {reduce::drifts [file join $cases drifts_sim.txt] temperature $tt_sf} {*drifts_sim.txt line 4: temperature at ss, a corner that *drifts_tt_sf.toml does not name}
+} {1 1 REDUCE}
+
+test drifts-9 {the corners of an included file count, in any order of the log} {
+    reduce::drifts [file join $cases drifts_three_sim.txt] temperature [file join $cases drifts_include.toml]
+} {{ff 698.4 pass} {tt 485.8 pass} {ss 400.2 pass}}
+
+test corners-1 {corners are read in order, an included file's first, a comment after a name ignored} {
+    list [reduce::corners $tt_ss] [reduce::corners [file join $cases drifts_include.toml]]
+} {{tt ss} {tt ss ff}}
+
+test corners-2 {a configuration without corners, with a corner twice or unnamed, or missing, fails} {
+    list [fails {reduce::corners [file join $cases drifts_no_corner.toml]} {*drifts_no_corner.toml names no corner}] \
+        [fails {reduce::corners [file join $cases drifts_corner_twice.toml]} {*drifts_corner_twice.toml names the corner tt twice}] \
+        [fails {reduce::corners [file join $cases drifts_unnamed.toml]} {*drifts_unnamed.toml has a corner without a name}] \
+        [fails {reduce::corners [file join $cases no_such.toml]} {*no_such.toml does not exist}]
+} {{1 1 REDUCE} {1 1 REDUCE} {1 1 REDUCE} {1 1 REDUCE}}
 
 # the tool
 
@@ -379,11 +421,16 @@ mean_mhz = 4.075
 sigma_pct = 4.190981908} {}}
 
 test tool-6 {the drifts mode prints every corner and fails when one is past the row} {
-    list [run drifts [file join $cases drifts_met_sim.txt] temperature] \
-        [run drifts [file join $cases drifts_sim.txt] temperature]
+    list [run drifts [file join $cases drifts_met_sim.txt] temperature $tt_sf] \
+        [run drifts [file join $cases drifts_sim.txt] temperature $tt_ss]
 } {{0 {drift at tt: 485.8 ppm/C, pass
 drift at sf: 769.6 ppm/C, pass} {}} {1 {drift at tt: 1000 ppm/C, pass
 drift at ss: 1001 ppm/C, drift 1001 is above the limit of 1000} {reduce: 1 of 2 drifts are past the drift row}}}
+
+test tool-7 {the drifts mode without its configuration fails with the usage line} {
+    lassign [run drifts [file join $cases drifts_met_sim.txt] temperature] status output error
+    list $status $output [string match {reduce: usage: *drifts SIM_LOG BENCH CONFIG*} $error]
+} {1 {} 1}
 
 test tool-5 {an unknown mode or a limits file in a mode that reads none fails} {
     list [lrange [run frequency [file join $cases supply_run.txt]] 0 1] \

@@ -11,48 +11,26 @@ namespace eval crosscheck {
     variable duty_tolerance 0.5
 }
 
+# the reader of printed figures of tools/reduce.tcl: a name printed again must repeat its value
+# (the bench prints the supply once for each temperature), and a missing name is an error
+source [file join $crosscheck::here reduce.tcl]
+
 proc crosscheck::fail {message} {
     return -code error -errorcode CROSSCHECK $message
 }
 
 proc crosscheck::positive {value what} {
-    if {![string is double -strict $value] || abs(double($value)) == Inf || $value <= 0} {
-        fail "$what is '$value', not a positive number"
+    if {$value <= 0} {
+        fail "$what is $value, not positive"
     }
-    return [expr {double($value)}]
-}
-
-# the value printed under each wanted name, as a dict; a name printed again must repeat its
-# value (the bench prints the supply once for each temperature)
-proc crosscheck::printed {text names where} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)(\s|$)} $line -> name value] || $name ni $names} continue
-        if {[dict exists $found $name] && [dict get $found $name] ne $value} {
-            fail "$where prints $name twice, as [dict get $found $name] and $value"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            fail "$where prints no $name"
-        }
-    }
-    return $found
+    return $value
 }
 
 proc crosscheck::run {log wave tag} {
     variable here
     variable frequency_tolerance
     variable duty_tolerance
-    if {![file exists $log]} {
-        fail "$log does not exist"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set names [list supply freq_mhz_$tag duty_pct_$tag]
-    set meas [printed $text $names $log]
+    set meas [reduce::read_log $log [list supply freq_mhz_$tag duty_pct_$tag]]
     set supply [positive [dict get $meas supply] "supply in $log"]
     set freq [positive [dict get $meas freq_mhz_$tag] "freq_mhz_$tag in $log"]
     set duty [positive [dict get $meas duty_pct_$tag] "duty_pct_$tag in $log"]
@@ -65,7 +43,7 @@ proc crosscheck::run {log wave tag} {
             --threshold $threshold 2>@1} output]} {
         fail "crossings.py failed on $wave: $output"
     }
-    set counted [printed $output {freq_mhz duty_pct} "crossings.py on $wave"]
+    set counted [reduce::printed [split $output \n] {freq_mhz duty_pct} "crossings.py on $wave"]
     set count_freq [positive [dict get $counted freq_mhz] "the crossing count's frequency"]
     set count_duty [positive [dict get $counted duty_pct] "the crossing count's duty"]
 

@@ -3,9 +3,10 @@
 # runs a bench with signoff sim on the schematic netlists of the cells with every res_xhigh_po
 # rewritten by tools/restore_rtc.tcl (the combined library's temperature coefficients restored),
 # at every corner of the configuration. It fails when a rewrite or a run fails, when the bench
-# prints nothing, and when signoff sim reports a missed row. With -drift, every corner must
-# print drift_ppm, and each is judged against the drift row of signoff/clock4m.limits.toml by
-# tools/reduce.tcl drifts.
+# prints nothing, and when signoff sim reports a missed row. With -drift, tools/reduce.tcl
+# drifts requires every corner of the configuration to print drift_ppm once and judges each
+# against the drift row of signoff/clock4m.limits.toml. Its files go to
+# build/drift_rtc/NAME_rtc/, NAME being the configuration file's name.
 set -eu
 drift=0
 if [ "${1:-}" = -drift ]; then
@@ -21,7 +22,8 @@ shift 2
 grep -q '^schematic = "build/netlist/{cell}.spice"$' "$config" || {
     echo "drift_rtc: $config does not take its schematics from build/netlist" >&2; exit 1; }
 
-out=build/drift_rtc
+name=$(basename "$config" .toml)_rtc
+out=build/drift_rtc/$name
 rm -rf "$out"
 mkdir -p "$out/netlist"
 restored=0
@@ -37,8 +39,7 @@ for cell in "$@"; do
 done
 [ $restored = 1 ] || { echo "drift_rtc: no res_xhigh_po in $*" >&2; exit 1; }
 
-name=$(basename "$config" .toml)_rtc
-sed 's#^schematic = "build/netlist/{cell}.spice"$#schematic = "build/drift_rtc/netlist/{cell}.spice"#' \
+sed "s#^schematic = \"build/netlist/{cell}.spice\"\$#schematic = \"$out/netlist/{cell}.spice\"#" \
     "$config" > "$out/$name.toml"
 # signoff sim exits non-zero on a crash and also when a row of the configuration is missed in
 # this view; either way the run fails, after its drift figures are judged
@@ -50,7 +51,7 @@ printed=$(grep -c "^$bench [^:]*:" "$out/sim.log" || true)
 
 status=0
 if [ $drift = 1 ]; then
-    tclsh tools/reduce.tcl drifts "$out/sim.log" "$bench" || status=1
+    tclsh tools/reduce.tcl drifts "$out/sim.log" "$bench" "$config" || status=1
 fi
 [ $sim_status = 0 ] || { echo "drift_rtc: signoff sim reported a missed row or a failed run" >&2; status=1; }
 exit $status

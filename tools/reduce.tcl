@@ -1,5 +1,5 @@
 # tclsh tools/reduce.tcl temperature|supply|startup|yield FILE ?-limits PATH? | judge ROW VALUE ?-limits PATH?
-#     | drifts SIM_LOG BENCH ?-limits PATH?
+#     | drifts SIM_LOG BENCH CONFIG ?-limits PATH?
 
 namespace eval reduce {
     variable here [file dirname [file normalize [info script]]]
@@ -51,14 +51,20 @@ proc reduce::read_lines {path} {
     return [split $text \n]
 }
 
-# the values of the names printed in an ngspice log; every other line is chatter
-proc reduce::read_log {path names} {
+# the values of the names printed as 'name = number' among lines (of an ngspice log or a
+# tool's output) that come from where; every other line is chatter. After the number only the
+# window of a meas line may follow ('from= ... to= ...'). A name printed again must repeat its
+# value, and a name not printed is an error
+proc reduce::printed {lines names where} {
     set values {}
-    foreach line [read_lines $path] {
+    foreach line $lines {
         if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name text] || $name ni $names} continue
-        set value [number $text "$path: $name"]
+        if {[regexp {^(\S+)\s+(\w+=.*)$} $text -> first window]} {
+            set text $first
+        }
+        set value [number $text "$where: $name"]
         if {[dict exists $values $name] && [dict get $values $name] != $value} {
-            fail "$path: $name is printed twice, as [dict get $values $name] and $value"
+            fail "$where: $name is printed twice, as [dict get $values $name] and $value"
         }
         dict set values $name $value
     }
@@ -69,9 +75,13 @@ proc reduce::read_log {path names} {
         }
     }
     if {[llength $missing]} {
-        fail "$path has no [join $missing {, }]"
+        fail "$where has no [join $missing {, }]"
     }
     return $values
+}
+
+proc reduce::read_log {path names} {
+    printed [read_lines $path] $names $path
 }
 
 proc reduce::figure {value} {
@@ -231,22 +241,69 @@ proc reduce::judge {row value {limits ""}} {
     return pass
 }
 
-# the drift_ppm that signoff sim printed for a bench at each corner, in lines
+# the corner names of a signoff configuration, in order, with those of the files it includes
+# (paths from the project's root, as signoff reads them); a configuration that cannot be read,
+# that names no corner, or that names a corner twice is an error
+proc reduce::corners {config} {
+    variable root
+    set names {}
+    set table ""
+    set index 0
+    foreach line [read_lines $config] {
+        incr index
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
+            if {$table eq "corner"} {
+                lappend names ""
+            }
+            continue
+        }
+        if {$table eq "" && [regexp {^include\s*=\s*"([^"]+)"$} $line -> included]} {
+            lappend names {*}[corners [file join $root $included]]
+        } elseif {$table eq "corner" && [regexp {^name\s*=\s*"([^"]+)"$} $line -> name]} {
+            lset names end $name
+        }
+    }
+    if {![llength $names]} {
+        fail "$config names no corner"
+    }
+    if {"" in $names} {
+        fail "$config has a corner without a name"
+    }
+    foreach name $names {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            fail "$config names the corner $name twice"
+        }
+    }
+    return $names
+}
+
+# the drift_ppm that signoff sim printed for a bench of a configuration, in lines
 # 'BENCH CORNER: name=value, ...', each judged against the drift row; returns
-# {corner value verdict} for each corner, where verdict is pass or the judge's reason (a
-# value past the row or not a number). A log without such lines, or a line without drift_ppm,
-# is an error
-proc reduce::drifts {path bench {limits ""}} {
+# {corner value verdict} for each corner, where verdict is pass or the judge's reason (a value
+# past the row or not a number). Every corner of the configuration must print once: a log
+# without such lines, a corner that printed nothing or twice, a corner that the configuration
+# does not name, or a line without drift_ppm is an error
+proc reduce::drifts {path bench config {limits ""}} {
     if {$limits eq ""} {
         set limits [limits_path]
     }
     # a limits file without its drift row fails here, before any corner is judged
     bounds $limits {drift {max}}
+    set expected [corners $config]
     set results {}
+    set seen {}
     set index 0
     foreach line [read_lines $path] {
         incr index
         if {![regexp {^(\S+) (\S+): (.*)$} $line -> name corner figures] || $name ne $bench} continue
+        if {$corner ni $expected} {
+            fail "$path line $index: $bench at $corner, a corner that $config does not name"
+        }
+        if {$corner in $seen} {
+            fail "$path line $index: $bench at $corner is printed twice"
+        }
+        lappend seen $corner
         if {![regexp {(?:^|, )drift_ppm=([^,]*)} $figures -> value]} {
             fail "$path line $index: $bench at $corner prints no drift_ppm"
         }
@@ -256,12 +313,21 @@ proc reduce::drifts {path bench {limits ""}} {
     if {![llength $results]} {
         fail "$path has no figures of the $bench bench"
     }
+    set missing {}
+    foreach corner $expected {
+        if {$corner ni $seen} {
+            lappend missing $corner
+        }
+    }
+    if {[llength $missing]} {
+        fail "$path has no figures of the $bench bench at [join $missing {, }]"
+    }
     return $results
 }
 
 proc reduce::main {arguments} {
     set usage "usage: tclsh tools/reduce.tcl temperature|supply|startup|yield FILE ?-limits PATH?\
-        | judge ROW VALUE ?-limits PATH? | drifts SIM_LOG BENCH ?-limits PATH?"
+        | judge ROW VALUE ?-limits PATH? | drifts SIM_LOG BENCH CONFIG ?-limits PATH?"
     set limits ""
     set words {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
@@ -300,7 +366,7 @@ proc reduce::main {arguments} {
             return
         }
         drifts {
-            if {[llength $arguments] != 2} {
+            if {[llength $arguments] != 3} {
                 fail $usage
             }
             set missed 0

@@ -21,7 +21,6 @@ foreach celsius -25 0 27 50 75 100
   let half = supply / 2
   let first = 0
   let last = 0
-  let fall = 0
   meas tran first when v(clk)=$&half rise=1 td=0.8u
   meas tran last when v(clk)=$&half rise=9 td=0.8u
   meas tran idd avg i(vdd) from=0.8u to=3.6u

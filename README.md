@@ -28,10 +28,10 @@ Run the tests:
 | `make reference` | the clock4m reference bench with `signoff sim` at every corner and passive crossing, on the schematic |
 | `make sizing` | the hand sizing of clock4m (`blocks/clock4m/sizing.tcl`) from the committed device table, written to `build/sizing.txt` |
 | `make characterise` | rewrites the device table `blocks/clock4m/devices.tcl` from ngspice runs of every device geometry, the resistor and the ring at each corner and temperature |
-| `make drift-rtc` | the clock4m temperature bench at the five corners with every res_xhigh_po rewritten to carry the combined library's temperature coefficients; it fails when a run fails or misses a row, and when a drift is past the drift row |
+| `make drift-rtc` | the clock4m temperature bench at the five corners with every res_xhigh_po rewritten to carry the combined library's temperature coefficients; it fails when a run fails or misses a row, when a corner prints no drift, and when a drift is past the drift row |
 | `make reference-rtc` | the reference bench in the same view |
 | `make crosscheck` | the temperature bench at tt, its 27 C frequency and duty cycle compared with `tools/crossings.py` on the waveform of the same run |
-| `make crossings` | the temperature bench at the passive crossings in both resistor views; not run by CI |
+| `make crossings` | the temperature bench at the passive crossings in both resistor views, each crossing's drift judged against the drift row; CI runs it |
 | `make ring-bulk` | the supply sweep of the block with an ideal feed and the ring bulk on VR and on VDD; not run by CI |
 | `make jitter` | the jitter bench alone at tt (CI runs it within `signoff run`) |
 | `make mc200` | 200 fixed-seed mismatch samples at tt, 27 C, and their frequency yield within 3.8 to 4.2 MHz, which must reach 99 %; it fails until the trim exists, so CI does not run it |
