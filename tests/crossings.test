@@ -145,6 +145,23 @@ test interpolate-1 {crossings lie between coarse samples by linear interpolation
         [near [dict get $read duty_pct] 47.5 0.2]
 } -result {4 1 1}
 
+test comment-1 {lines that start with '#', before the header or among the rows, are skipped} -body {
+    set channel [open [file join $cases coarse.txt]]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set bare [file join $work coarse_bare.txt]
+    set channel [open $bare w]
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+    set noted [file join $work coarse_noted.txt]
+    set channel [open $noted w]
+    puts $channel [join [linsert $lines 5 "# a note among the rows"] \n]
+    close $channel
+    list [string match #* [lindex $lines 0]] \
+        [expr {[figures [list $bare --cycles 3]] eq [figures [list [file join $cases coarse.txt] --cycles 3]]}] \
+        [expr {[figures [list $noted --cycles 3]] eq [figures [list $bare --cycles 3]]}]
+} -result {1 1 1}
+
 test edge-1 {on falling edges the 4 MHz wave reads the same frequency and still 40 % duty} -body {
     set read [figures [list $wave4 --edge fall]]
     list [agrees [dict get $read freq_mhz] 4 0.001] [near [dict get $read duty_pct] 40 0.2]

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 # python3 tools/crossings.py FILE [--signal NAME] [--threshold VOLTS] [--cycles N] [--edge rise|fall]
+# FILE: a header line naming time and the signals, then rows of numbers, as ngspice's wrdata
+# writes with wr_vecnames and wr_singlescale
 
 import argparse
 import math
@@ -32,8 +34,10 @@ def read_columns(path, signal):
     except OSError as problem:
         raise Refused("cannot read %s: %s" % (path, problem.strerror))
 
-    # header
-    numbered = [(index + 1, line.split()) for index, line in enumerate(lines) if line.strip()]
+    # header; blank lines and lines that start with '#' (a file's note on where it came from)
+    # are skipped
+    numbered = [(index + 1, line.split()) for index, line in enumerate(lines)
+                if line.strip() and not line.lstrip().startswith("#")]
     if not numbered:
         raise Refused("%s: no header line" % path)
     line_number, names = numbered[0]

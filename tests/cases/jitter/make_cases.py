@@ -11,7 +11,7 @@ def draw():
 
 
 def write(name, edges, stop, period=250e-9):
-    rows = ["time v(clk)", "%.12e %.12f" % (0.0, 0.0)]
+    rows = ["# written by tests/cases/jitter/make_cases.py", "time v(clk)", "%.12e %.12f" % (0.0, 0.0)]
     ramp = 5e-9
     slope = 1.2 / (2 * ramp)
     for edge in edges:
