@@ -273,7 +273,7 @@ Each bench was timed once with ``signoff sim --schematic -j 1`` on this machine.
      - 1 in the spec
      - 1.1 min
 
-One ``signoff run signoff/clock4m.toml`` took 8 min 50 s on eight cores and 28 minutes of CPU. The whole CI job, ``.ci/run`` in a fresh clone of main (commit cfe0d6d) with an empty HOME and held to two cores by ``taskset -c 0,1``, passed in 32 min 37 s and 47.9 minutes of CPU; in it the clock4m configuration spent 564 s in its spec rows and 864 s in its faults, about 24 minutes together. The same job at commit 588c166 passed in 30 min 36 s (505 s and 834 s), and the one before it, on the previous commit, took 31 min 17 s and failed one test case, the ``m``-alone case of ``tests/mirror_mismatch.test``, whose mismatch draws were not seeded (doc/library.rst, Mismatch at 1.08 V); they are seeded since 588c166. The 60-minute limit of CI leaves about 27 minutes for the extracted runs that the layout will add. The plan's budget of 5 s per extracted run is met by the temperature bench (2.6 s a transient) and not by a startup sample (13.3 s), whose ramp run must last 12 us for the core to settle.
+One ``signoff run signoff/clock4m.toml`` took 8 min 50 s on eight cores and 28 minutes of CPU. The whole CI job, ``.ci/run`` in a fresh clone of main (commit 3671174, the first with ``make crossings`` in CI) with an empty HOME and held to two cores by ``taskset -c 4,5``, passed in 34 min 55 s and 51.9 minutes of CPU, while two other clean-clone CI runs shared the machine on their own core pairs; in it the clock4m configuration spent 566 s in its spec rows and 859 s in its faults, about 24 minutes together. Before ``make crossings`` joined CI, the same job at commit cfe0d6d, alone on the machine, passed in 32 min 37 s and 47.9 minutes of CPU (564 s and 864 s), and at commit 588c166 in 30 min 36 s (505 s and 834 s); the one before that, on the previous commit, took 31 min 17 s and failed one test case, the ``m``-alone case of ``tests/mirror_mismatch.test``, whose mismatch draws were not seeded (doc/library.rst, Mismatch at 1.08 V); they are seeded since 588c166. The 60-minute limit of CI leaves about 25 minutes for the extracted runs that the layout will add. The plan's budget of 5 s per extracted run is met by the temperature bench (2.6 s a transient) and not by a startup sample (13.3 s), whose ramp run must last 12 us for the core to settle.
 
 Hand sizing
 -----------

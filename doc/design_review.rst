@@ -68,7 +68,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - The locked rows, the project's own drift check and the faults need about 340 transient runs rather than 100, and a 200-sample datasheet over every condition would take 21,000 runs.
      - The plan carries a run table, each extracted run must take 5 s or less, and the datasheet takes its 200 samples at tt and 27 C only.
      - A timed ``signoff run`` on two cores, recorded in doc/.
-     - partly: each bench is timed on one thread (doc/clock4m.rst), and the clean-clone CI run held to two cores passed in 32 min 37 s (commit cfe0d6d), of which the clock4m configuration took about 24 minutes at schematic level; no extracted run exists yet
+     - partly: each bench is timed on one thread (doc/clock4m.rst), and the clean-clone CI run held to two cores passed in 34 min 55 s (commit 3671174), of which the clock4m configuration took about 24 minutes at schematic level; no extracted run exists yet
    * - DR10
      - low
      - The jitter stretch limit was 100 ps in the plan's table and 250 ps in the locked limits.
@@ -188,7 +188,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - The CI budget rests on 5 s runs of a smaller, faster-settling schematic. With a core time constant near 0.3 us, cascodes, dummies and parasitics, one run may take 13 to 18 s, which is 48 to 62 minutes of benches on two cores.
      - The startup and temperature benches are timed on an extracted reference as soon as it exists, and settling is shortened by forced initial conditions before any run is cut.
      - A timed ``signoff run`` of both configurations on two cores, recorded in doc/.
-     - partly: each bench timed on one thread at schematic level, and the clock4m configuration took about 24 minutes of a 33-minute CI run on two cores (doc/clock4m.rst); no extracted netlist exists yet
+     - partly: each bench timed on one thread at schematic level, and the clock4m configuration took about 24 minutes of a 35-minute CI run on two cores (doc/clock4m.rst, commit 3671174); no extracted netlist exists yet
    * - DR24
      - high
      - The trim corrects a sample's 27 C frequency but not the drift that its mismatch causes, because an offset is constant over temperature while the core's loop voltage rises with it. A sample 8 % slow at fs with high resistance in the restored view (nominal +745 ppm/C) drifts about 1012 ppm/C, is trimmed to 4 MHz and counts as good. A check run of 20 samples at tt and ss in both views measured -14 to -17 ppm/C per per cent of error, and the trim removed only 20 to 35 % of the drift offset.
