@@ -3,7 +3,7 @@ clock4m
 
 clock4m is a crystal-less 4 MHz clock for sensor microcontrollers, built only from arlo cells. A constant-current reference feeds a ring of five inverters whose frequency follows the feeding current, as in "A Robust Oscillator for Embedded System without External Crystal" (section 2), and a divide-by-two sets the output duty cycle. The reference sums a current that rises with temperature (PTDC, a constant-gm branch) and one that falls (NTDC, triode-biased branches) in a pfet mirror, whose long output device feeds the ring's rail VR. The weights are chosen so that the frequency, not the current, is flat over temperature.
 
-The whole block is drawn at schematic level from generated cells, and every binding row is met on its schematic at every corner it names, in both resistor views. The layout is not built, so every row of ``signoff/clock4m.limits.toml`` stays open in ``signoff/pending`` and ``signoff run signoff/clock4m.toml`` reports SIGNOFF OPEN.
+The whole block is drawn at schematic level from generated cells, and every binding row is met on its schematic at every corner it names, in both resistor views. The frequency row is missed at tt on the extracted netlists of the block's own cells (see Measured figures). The block's layout is not built, so every row of ``signoff/clock4m.limits.toml`` stays open in ``signoff/pending`` and ``signoff run signoff/clock4m.toml`` reports SIGNOFF OPEN.
 
 Ports
 -----
@@ -93,12 +93,12 @@ A sample is settled when the ramp run's frequency lies within 3 % of the steady 
 
 The core loop settles slowly after the ramp, with an overshoot of its current, so the ramp run reads its cycles from 8.6 us. By then the core currents of the 40 samples below lie within 0.9 % of their steady runs.
 
-The jitter bench takes the white density of the feed's current noise and of one inverter's, held at its trip point on the nominal VR, at the ring frequency, and sets each noise current to the rms that gives that density in samples of 1 ns (2 T A^2 one-sided). The samples come from a file of fixed-seed unit Gaussian samples (``blocks/clock4m/benches/noise_samples.py``, written by ``make benches``) that ngspice's filesource reads and a transconductance scales, because ngspice 45 seeds its trnoise sources from the process id and neither ``rndseed`` nor ``option seed`` reaches them. Two runs of the bench give the same figure. The 1/f noise of the feed is left out, and the inverter's noise at its trip point, where it carries 43 nA, is likely below its noise while switching. The bench tightens reltol to 1e-4, because with the default the period error beats with the 1 ns samples and the floor grows to the size of the noise's own jitter.
+The jitter bench takes the white density of the feed's current noise and of one inverter's, held at its trip point on the nominal VR, at the ring frequency, and sets each noise current to the rms that gives that density in samples of 1 ns (2 T A^2 one-sided). The samples come from a file of fixed-seed unit Gaussian samples (``blocks/clock4m/benches/noise_samples.py``, written by ``make benches``) that ngspice's filesource reads and a transconductance scales, because ngspice 45 seeds its trnoise sources from the process id and neither ``rndseed`` nor ``option seed`` reaches them. Two runs of the bench give the same figure. The sources are sized on the noise densities at the ring frequency alone. The feed's noise below the reference loop's bandwidth, much higher than at the ring frequency, moves the ring's current and so every period, and the bench leaves it out. The inverter's noise at its trip point, where it carries 43 nA, is likely below its noise while switching. The bench tightens reltol to 1e-4, because with the default the period error beats with the 1 ns samples and the floor grows to the size of the noise's own jitter.
 
 Measured figures
 ----------------
 
-The figures below are at schematic level, from ``signoff run signoff/clock4m.toml`` (kit view) and ``make drift-rtc`` (the temperature bench with the combined library's resistor coefficients restored). Every binding row is met at every corner it names, in both views. The stretch drift row of 400 ppm/C is missed at every corner.
+The figures below are at schematic level, from ``signoff run signoff/clock4m.toml`` (kit view) and ``make drift-rtc`` (the temperature bench with the combined library's resistor coefficients restored). On the schematic every binding row is met at every corner it names, in both views. The stretch drift row of 400 ppm/C is missed at every corner.
 
 .. list-table:: Temperature and supply benches
    :header-rows: 1
@@ -146,7 +146,7 @@ The figures below are at schematic level, from ``signoff run signoff/clock4m.tom
      - 13.7
      - 6.1 (100 C)
 
-The frequency row is judged at tt only (3.977 MHz against 3.8 to 4.2 MHz). At tt the frequency is lowest near 50 C (3.950 MHz) and highest at -25 C (4.321 MHz), so the box drift comes from the cold end. The supply sensitivity lies between 2.0 and 7.9 %/V over the fifteen corner and temperature pairs, against the limit of 20 %/V.
+The frequency row is judged at tt only (3.977 MHz against 3.8 to 4.2 MHz). With each of the block's own cells taken from its Magic-extracted netlist, the frequency at tt lies below 3.8 MHz and the row is missed, because the ring's capacitors were sized on schematic netlists (design review, DR29). No clock4m bench runs on extracted netlists yet. At tt the frequency is lowest near 50 C (3.950 MHz) and highest at -25 C (4.321 MHz), so the box drift comes from the cold end. The supply sensitivity lies between 2.0 and 7.9 %/V over the fifteen corner and temperature pairs, against the limit of 20 %/V.
 
 All 40 mismatch samples of the startup bench at ss, -25 C, 1.08 V settle (share 1.0 against 0.975). Their ramp-to-steady frequency ratio lies within 0.99998 to 1.0059 and their core current ratio within 1.00003 to 1.0081. The steady frequencies spread from 3.10 to 5.22 MHz (sigma over mean 10.7 %), the core currents from 0.225 to 0.489 uA, and the outputs start 0.68 to 2.54 us after the ramp begins and 42 to 224 ns into the steady run.
 
@@ -186,7 +186,7 @@ All 40 mismatch samples of the startup bench at ss, -25 C, 1.08 V settle (share 
 
 ``make mc200`` runs 200 fixed-seed mismatch samples at tt and 27 C on a bench of one 5.2 us transient (``frequency_tb.sch``), long enough for eight output cycles down to about 2 MHz. The untrimmed frequencies spread from 2.79 to 5.14 MHz, with a mean of 3.972 MHz and a sigma of 10.1 % of the mean, and 38.5 % of the samples lie within 3.8 to 4.2 MHz. The target fails, as it must, because the yield is under 99 % and the trim that would raise it is not built.
 
-``make crosscheck`` compares the temperature bench's meas figures at tt and 27 C with ``tools/crossings.py``, which counts the threshold crossings of the output waveform that the same run writes: 3.9767 MHz from both, and a duty cycle of 49.95 % from meas over the first eight cycles after 0.8 us against 50.04 % from the last eight. It allows 0.5 % and 0.5 points. The jitter bench gives 50.1 ps rms at tt, 27 C (limit 100 ps, a stretch row) over 63 periods, with a floor of 1.4 ps in the same run without noise (``make jitter``). The feed's current noise density is 6.5e-25 A^2/Hz (18.0 nA rms in 1 ns samples) and the inverter's 2.8e-26 A^2/Hz (3.8 nA).
+``make crosscheck`` compares the temperature bench's meas figures at tt and 27 C with ``tools/crossings.py``, which counts the threshold crossings of the output waveform that the same run writes: 3.9767 MHz from both, and a duty cycle of 49.95 % from meas over the first eight cycles after 0.8 us against 50.04 % from the last eight. It allows 0.5 % and 0.5 points. The jitter bench gives 50.1 ps rms at tt, 27 C over 63 periods, with a floor of 1.4 ps in the same run without noise (``make jitter``). That figure understates the period jitter, because the bench leaves out the feed's noise below the reference loop's bandwidth (see Benches), and once that noise is included the stretch row of 100 ps is missed (design review, DR29). The feed's current noise density is 6.5e-25 A^2/Hz (18.0 nA rms in 1 ns samples) and the inverter's 2.8e-26 A^2/Hz (3.8 nA).
 
 Ring bulk
 ~~~~~~~~~

@@ -219,3 +219,9 @@ The generator core is in place: the device, guard and mirror generators with the
      - Five bits at about 1 % of frequency with larger units (about 330 units), and a line of the hand sizing that counts the area of the trim array and the grown core.
      - The area line against the first layout of the summing mirror.
      - partly: the hand sizing prints the gate, MIM and resistor area (3300, 1231 and 28 um2); the trim array and a layout are not built
+   * - DR29
+     - high
+     - Extracted cells put the ring under 3.8 MHz at tt. The jitter bench omits the feed's low-frequency noise.
+     - Ring capacitors resized on extracted cells, noise sized over the feed's spectrum.
+     - Benches on the extracted block.
+     - not written yet
