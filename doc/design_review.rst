@@ -221,7 +221,7 @@ The generator core is in place: the device, guard and mirror generators with the
      - partly: the hand sizing prints the gate, MIM and resistor area (3300, 1231 and 28 um2); the trim array and a layout are not built
    * - DR29
      - high
-     - Extracted cells put the ring under 3.8 MHz at tt. The jitter bench omits the feed's low-frequency noise.
+     - Extracted cells put the clock under 3.8 MHz at tt. The jitter bench omits the feed's low-frequency noise.
      - Ring capacitors resized on extracted cells, noise sized over the feed's spectrum.
      - Benches on the extracted block.
      - not written yet
